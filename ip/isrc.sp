@@ -1,0 +1,2 @@
+.subckt jqr_isrc IREF EN VRING VDD VSS
+.ends

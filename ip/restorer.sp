@@ -1,0 +1,2 @@
+.subckt jqr_restorer IN EN OUT VDD VSS
+.ends
