@@ -1,0 +1,90 @@
+"""Figures of the clock and startup testbenches from their wrdata records."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from quietring.measure import WaveformError, clock, read_wrdata, settling, start_time
+
+
+def window_mean(time, value, start, end):
+    inside = (time >= start) & (time <= end)
+    if inside.sum() < 2:
+        raise WaveformError("averaging window holds fewer than two samples")
+    return np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+
+def clock_figures(folder, supply, stop):
+    columns = read_wrdata(folder / "clock.txt", stop)
+    time, out = columns["time"], columns["v(out)"]
+    result = clock(time, out, supply)
+    figures = {"swing_pct": 100 * result.swing / supply}
+    if result.frequency is None:
+        print("note: the output holds no steady clock", file=sys.stderr)
+        start, end = time[-1] - 100e-9, time[-1]
+    else:
+        figures["f_mhz"] = result.frequency / 1e6
+        figures["out_duty_pct"] = 100 * result.duty
+        end = time[-1]
+        start = end - result.cycles / result.frequency
+    figures["power_mw"] = 1e3 * supply * -window_mean(time, columns["i(vdd)"], start, end)
+    figures["vring_v"] = window_mean(time, columns["v(xbench.xdut.vring)"], start, end)
+    return figures
+
+
+def startup_figures(folder, supply, stop, enable, label):
+    columns = read_wrdata(folder / f"{label}.txt", stop)
+    time, out = columns["time"], columns["v(out)"]
+    figures = []
+    started = start_time(time, out, supply, enable)
+    if started is None:
+        print(f"note: {label}: no run of eight full-swing cycles after enable", file=sys.stderr)
+    else:
+        figures.append(("t_start_us", started * 1e6))
+    error, settled = settling(time, out, supply, enable)
+    if error is not None:
+        figures.append((f"{label}_error_2us_pct", abs(100 * error)))
+    if settled is not None:
+        figures.append((f"{label}_settle_1pct_us", settled * 1e6))
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Figures of a testbench run.")
+    parser.add_argument("bench", choices=["clock", "startup"])
+    parser.add_argument("--stop", type=float, required=True, help="transient stop time of the deck")
+    parser.add_argument("--enable", type=float, action="append", default=[],
+                        help="enable edge of each startup record, in the deck's order")
+    parser.add_argument("--label", action="append", default=[], help="startup record name")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--supply", type=float, default=os.environ.get("SIGNOFF_VDD"))
+    arguments = parser.parse_args(argv)
+    if arguments.supply is None:
+        print("error: no supply given and SIGNOFF_VDD is not set", file=sys.stderr)
+        return 2
+
+    folder = Path(arguments.folder)
+    supply = float(arguments.supply)
+    try:
+        if arguments.bench == "clock":
+            figures = list(clock_figures(folder, supply, arguments.stop).items())
+        else:
+            if not arguments.label or len(arguments.label) != len(arguments.enable):
+                raise WaveformError("each startup record needs its label and enable time")
+            figures = []
+            for label, enable in zip(arguments.label, arguments.enable):
+                figures += startup_figures(folder, supply, arguments.stop, enable, label)
+    except WaveformError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+
+    for name, value in figures:
+        print(f"{name} = {value:.5g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,150 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from quietring import measure
+
+CASES = Path(__file__).parent / "cases"
+SUPPLY = 1.2
+
+
+def write_record(path, time, value):
+    with open(path, "w") as handle:
+        handle.write(" time            v(out)\n")
+        for instant, level in zip(time, value):
+            handle.write(f" {instant:.10e}  {level:.10e}\n")
+    return path
+
+
+def square(period, high_share, cycles, step=10e-12, delay=0.0):
+    time = np.arange(0, delay + cycles * period, step)
+    phase = ((time - delay) % period) / period
+    value = np.where((time >= delay) & (phase < high_share), SUPPLY, 0.0)
+    return time, value
+
+
+# known periods
+@pytest.mark.parametrize("frequency", [20e6, 64e6, 130e6])
+def test_sine_frequency(frequency):
+    time = np.arange(0, 40 / frequency, 1 / frequency / 200)
+    value = SUPPLY / 2 * (1 + np.sin(2 * np.pi * frequency * time + 0.3))
+    result = measure.clock(time, value, SUPPLY)
+    assert result.frequency == pytest.approx(frequency, rel=1e-3)
+    assert result.swing == pytest.approx(SUPPLY, rel=1e-3)
+    assert result.duty == pytest.approx(0.5, abs=0.005)
+
+
+def test_half_swing_sine_is_half_swing():
+    frequency = 64e6
+    time = np.arange(0, 40 / frequency, 1 / frequency / 200)
+    value = SUPPLY / 2 + SUPPLY / 4 * np.sin(2 * np.pi * frequency * time)
+    result = measure.clock(time, value, SUPPLY)
+    assert result.swing == pytest.approx(SUPPLY / 2, rel=1e-3)
+
+
+# unequal high and low times, both orders
+@pytest.mark.parametrize("high_share", [0.3, 0.7])
+def test_square_duty(high_share):
+    period = 1 / 64e6
+    time, value = square(period, high_share, 20)
+    result = measure.clock(time, value, SUPPLY)
+    assert result.duty == pytest.approx(high_share, abs=0.002)
+    assert result.frequency == pytest.approx(64e6, rel=1e-3)
+
+
+def test_swing_is_smallest_of_last_cycles():
+    period = 1 / 64e6
+    time, value = square(period, 0.5, 20)
+    last = time > time[-1] - 3.5 * period
+    value = np.where(last & (value > 0), 0.8 * SUPPLY, value)
+    result = measure.clock(time, value, SUPPLY)
+    assert result.swing == pytest.approx(0.8 * SUPPLY, rel=1e-6)
+
+
+# stopped clocks are results, not errors
+def test_flat_record_has_no_clock(tmp_path):
+    time = np.linspace(0, 500e-9, 5001)
+    path = write_record(tmp_path / "flat.txt", time, np.full_like(time, 0.6))
+    result = measure.clock(time, np.full_like(time, 0.6), SUPPLY)
+    assert result.frequency is None and result.swing == 0
+    assert measure.main([str(path), "v(out)", "--supply", "1.2", "--stop", "500e-9"]) == 0
+
+
+def test_flat_record_prints_zero_swing(tmp_path, capsys):
+    time = np.linspace(0, 500e-9, 5001)
+    path = write_record(tmp_path / "flat.txt", time, np.zeros_like(time))
+    measure.main([str(path), "v(out)", "--supply", "1.2"])
+    printed = capsys.readouterr().out
+    assert "swing_pct = 0.000" in printed
+    assert "f_mhz" not in printed
+
+
+def test_step_then_flat_has_no_clock():
+    time = np.linspace(0, 500e-9, 5001)
+    value = np.where(time > 100e-9, SUPPLY, 0.0)
+    result = measure.clock(time, value, SUPPLY)
+    assert result.frequency is None and result.swing == 0
+
+
+def test_clock_that_stops_early_has_no_clock():
+    period = 1 / 64e6
+    time, value = square(period, 0.5, 40)
+    value = np.where(time > 20 * period, 0.0, value)
+    result = measure.clock(time, value, SUPPLY)
+    assert result.frequency is None and result.swing == 0
+
+
+# broken files must fail
+@pytest.mark.parametrize("name", ["empty.txt", "truncated_line.txt", "garbled.txt", "error_text.txt"])
+def test_broken_file_fails(name):
+    with pytest.raises(measure.WaveformError):
+        measure.read_wrdata(CASES / name)
+    assert measure.main([str(CASES / name), "v(out)", "--supply", "1.2"]) != 0
+
+
+def test_record_ending_before_stop_fails():
+    with pytest.raises(measure.WaveformError):
+        measure.read_wrdata(CASES / "ends_early.txt", stop=500e-9)
+    assert measure.main([str(CASES / "ends_early.txt"), "v(out)", "--supply", "1.2",
+                         "--stop", "500e-9"]) != 0
+
+
+def test_missing_file_fails(tmp_path):
+    assert measure.main([str(tmp_path / "none.txt"), "v(out)", "--supply", "1.2"]) != 0
+
+
+def test_missing_column_fails(tmp_path):
+    time = np.linspace(0, 10e-9, 11)
+    path = write_record(tmp_path / "one.txt", time, time)
+    assert measure.main([str(path), "v(tap)", "--supply", "1.2"]) != 0
+
+
+# start-up
+def test_start_time_after_growing_oscillation():
+    frequency, enable = 64e6, 100e-9
+    time = np.arange(0, 1.5e-6, 50e-12)
+    envelope = np.clip((time - enable - 200e-9) / 300e-9, 0, 1)
+    value = SUPPLY / 2 * (1 + envelope * np.sin(2 * np.pi * frequency * (time - enable)))
+    value = np.where(time < enable, 0.0, value)
+    started = measure.start_time(time, value, SUPPLY, enable)
+    # full swing (90%) is reached 270 ns after the ramp began
+    assert started == pytest.approx(200e-9 + 0.9 * 300e-9, abs=1.5 / frequency)
+
+
+def test_start_time_without_clock_is_none():
+    time = np.arange(0, 1e-6, 50e-12)
+    assert measure.start_time(time, np.zeros_like(time), SUPPLY, 100e-9) is None
+
+
+def test_settling_of_a_chirp():
+    enable = 0.0
+    time = np.arange(0, 6e-6, 20e-12)
+    # frequency starts 10% high and decays with 1 us
+    instant = 64e6 * (1 + 0.10 * np.exp(-time / 1e-6))
+    phase = 2 * np.pi * np.cumsum(instant) * 20e-12
+    value = SUPPLY / 2 * (1 + np.sin(phase))
+    error, settled = measure.settling(time, value, SUPPLY, enable)
+    expected_error = 0.10 * np.exp(-2.0) / (1 + 0.10 * np.exp(-6.0))
+    assert error == pytest.approx(expected_error, abs=0.002)
+    assert settled == pytest.approx(np.log(10) * 1e-6, abs=0.1e-6)
