@@ -1,2 +1,47 @@
 .subckt jqr_isrc IREF EN VRING VDD VSS
-.ends
+
+* reference branch
+xdiode xref vdiode VDD VDD sg13_lv_pmos w=18u l=1.5u ng=4       ; mirror unit, gm/ID 12 at 10 uA (0.55 uA/um), L from flicker
+xcasref vdiode IREF xref VDD sg13_lv_pmos w=20u l=0.5u ng=5      ; cascode unit, gm/ID 18 at 10 uA (0.48 uA/um)
+xshift vdiode IREF VSS rppd w=1u l=77u                           ; 20 kOhm, 0.2 V puts mirror vsd 60 mV over vdsat, rppd spreads only 10 %
+
+* gate filter
+xfilter vdiode vgate VSS rhigh w=0.5u l=405u                     ; 1.2 MOhm, 4 kHz corner, gate leakage drop 1.3 mV at ff_hot
+xcap1 vgate VDD cap_cmim w=75u l=75u                             ; 8.4 pF, no gate leakage
+xcap2 vgate VDD cap_cmim w=75u l=75u                             ; 8.4 pF
+xcap3 vgate VDD cap_cmim w=75u l=75u                             ; 8.4 pF
+xcap4 vgate VDD cap_cmim w=75u l=75u                             ; 8.4 pF, 34 pF keeps resistor noise near 2e-24 A2/Hz
+
+* filter bypass, held on about 1.4 us past the enable edge so the diode absorbs the mirror kick
+xbypass vdiode hold vgate vdiode sg13_lv_pmos w=4u l=0.13u      ; own well, conducts with only 0.52 V of gate drive at ss_cold
+
+* bypass release delay
+xdelayp delayr enb VDD VDD sg13_lv_pmos w=1u l=0.13u             ; minimum size, rhigh sets the rise
+xdelayr delayr delay VSS rhigh w=0.5u l=338u                     ; 1 MOhm with 2 pF, 1.4 us to half supply
+xdelayn delay enb VSS VSS sg13_lv_nmos w=1u l=0.13u              ; fast reset when disabled
+xdelayc delay VSS cap_cmim w=36.5u l=36.5u                       ; 2 pF
+xsharp1p delayb delay VDD VDD sg13_lv_pmos w=1u l=0.13u          ; minimum inverter, squares the ramp
+xsharp1n delayb delay VSS VSS sg13_lv_nmos w=0.5u l=0.13u        ; minimum inverter
+xsharp2p hold delayb VDD VDD sg13_lv_pmos w=1u l=0.13u           ; minimum inverter
+xsharp2n hold delayb VSS VSS sg13_lv_nmos w=0.5u l=0.13u         ; minimum inverter
+
+* 1:20 mirror and cascode
+* fingers stay at 4 to 4.5 um because the model loses current on single fingers much wider than 10 um
+xmirror drain vgate VDD VDD sg13_lv_pmos w=360u l=1.5u ng=80     ; 20 units of xdiode, 540 um2 for 7e-24 A2/Hz flicker at 1 MHz
+xcascode VRING vcasc drain VDD sg13_lv_pmos w=400u l=0.5u ng=100 ; 20 units of xcasref, vdsat 0.13 V leaves headroom
+
+* enable
+xpass IREF EN vcasc VSS sg13_lv_nmos w=1u l=0.13u                ; connects cascode gate while enabled
+xcutoff vcasc EN VDD VDD sg13_lv_pmos w=1u l=0.13u              ; cuts the cascode off while disabled
+xclamp VRING enb VSS VSS sg13_lv_nmos w=2u l=0.13u               ; holds the ring supply low while disabled
+xinvp enb EN VDD VDD sg13_lv_pmos w=1u l=0.13u                   ; minimum inverter
+xinvn enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u                 ; minimum inverter
+
+* wire load estimates
+cwire_vgate vgate VSS 50f
+cwire_drain drain VSS 50f
+cwire_vcasc vcasc VSS 30f
+cwire_vdiode vdiode VSS 20f
+cwire_hold hold VSS 10f
+cwire_delay delay VSS 10f
+.ends jqr_isrc
