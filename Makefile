@@ -1,7 +1,7 @@
 PYTHON ?= python3
 KIT := $(PDK_ROOT)/ihp-sg13g2
 MODELS := $(KIT)/libs.tech/ngspice/models
-CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
 # corner table for standalone decks: process, vdd, temp, passives
@@ -14,9 +14,26 @@ spec = $(word $(1),$(corner_$(CORNER)))
 
 SIZING := $(patsubst tb/sizing/%.sp,%,$(wildcard tb/sizing/*.sp))
 
-.PHONY: all run test sizing clean $(addprefix sizing-,$(SIZING))
+.PHONY: all run test pytest signoff sizing clean $(addprefix sizing-,$(SIZING))
 
 all: test
+
+# the whole oscillator at typical
+run:
+	signoff sim signoff/jinquietring.toml clock --corner tt --samples 0
+	signoff sim signoff/jinquietring.toml startup --corner tt --samples 0
+	signoff sim signoff/jinquietring.toml tune --corner tt --samples 0
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# every configuration, whole, then the list of what is still open
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; signoff run $$config || status=1; \
+	done; cat signoff/pending; exit $$status
 
 sizing: $(addprefix sizing-,$(SIZING))
 

@@ -55,10 +55,9 @@ def startup_figures(folder, supply, stop, enable, label):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of a testbench run.")
     parser.add_argument("bench", choices=["clock", "startup"])
-    parser.add_argument("--stop", type=float, required=True, help="transient stop time of the deck")
-    parser.add_argument("--enable", type=float, action="append", default=[],
-                        help="enable edge of each startup record, in the deck's order")
-    parser.add_argument("--label", action="append", default=[], help="startup record name")
+    parser.add_argument("--stop", type=float, help="transient stop time of the clock deck")
+    parser.add_argument("--record", action="append", default=[],
+                        help="startup record as NAME:ENABLE:STOP, times in seconds")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--supply", type=float, default=os.environ.get("SIGNOFF_VDD"))
     arguments = parser.parse_args(argv)
@@ -70,13 +69,20 @@ def main(argv=None):
     supply = float(arguments.supply)
     try:
         if arguments.bench == "clock":
+            if arguments.stop is None:
+                raise WaveformError("the clock record needs its stop time")
             figures = list(clock_figures(folder, supply, arguments.stop).items())
         else:
-            if not arguments.label or len(arguments.label) != len(arguments.enable):
-                raise WaveformError("each startup record needs its label and enable time")
+            if not arguments.record:
+                raise WaveformError("no startup record named")
             figures = []
-            for label, enable in zip(arguments.label, arguments.enable):
-                figures += startup_figures(folder, supply, arguments.stop, enable, label)
+            for record in arguments.record:
+                try:
+                    label, enable, stop = record.split(":")
+                    enable, stop = float(enable), float(stop)
+                except ValueError as error:
+                    raise WaveformError(f"startup record {record} is not NAME:ENABLE:STOP") from error
+                figures += startup_figures(folder, supply, stop, enable, label)
     except WaveformError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

@@ -9,8 +9,9 @@ vcode2 code2_drive 0 {vdd}
 vcode1 code1_drive 0 0
 vcode0 code0_drive 0 0
 vtune vtune_source 0 0.6
+vreference reference_on 0 1
 
-xbench en_drive code2_drive code1_drive code0_drive vtune_source out vdd vdd_load 0 jqr_bench
+xbench en_drive code2_drive code1_drive code0_drive vtune_source reference_on out vdd vdd_load 0 jqr_bench
 
 * one ring node held low for the operating point breaks the ring's symmetry
 .ic v(xbench.xdut.tap)=0

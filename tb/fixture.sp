@@ -2,10 +2,10 @@
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.subckt jqr_bench EN_DRIVE CODE2_DRIVE CODE1_DRIVE CODE0_DRIVE VTUNE_SOURCE OUT VDD VDD_LOAD VSS
+.subckt jqr_bench EN_DRIVE CODE2_DRIVE CODE1_DRIVE CODE0_DRIVE VTUNE_SOURCE REFERENCE_ON OUT VDD VDD_LOAD VSS
 
-* reference: ideal 10 uA sink with its source impedance
-iref IREF VSS dc 10u
+* reference: ideal 10 uA sink with its source impedance, scaled by REFERENCE_ON (1 V for on)
+giref IREF VSS REFERENCE_ON VSS 10u
 rref IREF VSS 5meg
 cref IREF VSS 1p
 
