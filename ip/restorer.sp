@@ -1,2 +1,44 @@
+.subckt jqr_restorer_coupling IN A
+XC1 IN A cap_cmim w=5u l=5u  ; 37.5 fF, A swings 0.36 V for a 0.55 V ring swing at tt, IN load 28 fF
+.ends jqr_restorer_coupling
+
+.subckt jqr_restorer_feedback A FB VSS
+* four segments of one meander, so the line capacitance is spread along it
+XR1 A M1 VSS rhigh w=0.5u l=40u  ; 130 kohm per segment at tt, 520 kohm in all, longer drops phase margin below 60 deg at ss_cold
+XR2 M1 M2 VSS rhigh w=0.5u l=40u  ; as XR1
+XR3 M2 M3 VSS rhigh w=0.5u l=40u  ; as XR1
+XR4 M3 FB VSS rhigh w=0.5u l=40u  ; as XR1
+.ends jqr_restorer_feedback
+
+.subckt jqr_restorer_input A FB EN ENB VDD VSS
+XMPH PS ENB VDD VDD sg13_lv_pmos w=4u l=0.13u  ; header, about 1.25x XMP1 so trip stays centred
+XMP1 FB A PS VDD sg13_lv_pmos w=3.2u l=0.13u  ; p/n 1.6 puts trip at vdd/2 at tt, within 4 mV at ss_cold and ff_hot
+XMN1 FB A NS VSS sg13_lv_nmos w=2u l=0.13u  ; gain 17 at 42 uA idle (tt), 19 at 5 uA (ss_cold), pole above 200 MHz into 8 fF at every corner
+XMNF NS EN VSS VSS sg13_lv_nmos w=2u l=0.13u  ; footer, same width as XMN1
+XMNP FB ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u  ; holds FB low when disabled, no speed needed
+CA A VSS 2f  ; wire estimate
+CFB FB VSS 2f  ; wire estimate
+.ends jqr_restorer_input
+
+.subckt jqr_restorer_enable EN ENB VDD VSS
+XMP ENB EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u  ; drives two gates, minimum practical size
+XMN ENB EN VSS VSS sg13_lv_nmos w=0.4u l=0.13u  ; as XMP
+CENB ENB VSS 1f  ; wire estimate
+.ends jqr_restorer_enable
+
+.subckt jqr_restorer_buffer FB MID OUT VDD VSS
+XMP2 MID FB VDD VDD sg13_lv_pmos w=0.6u l=0.13u  ; small, to load FB lightly (under 1 fF)
+XMN2 MID FB VSS VSS sg13_lv_nmos w=0.4u l=0.13u  ; as XMP2
+XMP3 OUT MID VDD VDD sg13_lv_pmos w=2u l=0.13u  ; four inv_1 and 20 fF (about 35 fF) with a 200 ps 10-90 edge at tt
+XMN3 OUT MID VSS VSS sg13_lv_nmos w=1.3u l=0.13u  ; as XMP3
+CMID MID VSS 1f  ; wire estimate
+COUT OUT VSS 1f  ; wire estimate inside the block
+.ends jqr_restorer_buffer
+
 .subckt jqr_restorer IN EN OUT VDD VSS
-.ends
+XCOUPLING IN A jqr_restorer_coupling
+XINPUT A FB EN ENB VDD VSS jqr_restorer_input
+XFEEDBACK A FB VSS jqr_restorer_feedback
+XENABLE EN ENB VDD VSS jqr_restorer_enable
+XBUFFER FB MID OUT VDD VSS jqr_restorer_buffer
+.ends jqr_restorer
