@@ -127,15 +127,24 @@ def cycle_table(time, value, supply, level=None):
     return table
 
 
-def start_time(time, value, supply, enable, full=0.9, cycles=8):
-    """Time from the enable edge to the first of a run of full-swing cycles, or None."""
+def start_time(time, value, supply, enable, full=0.9, cycles=8, period_tolerance=0.2):
+    """Time from the enable edge to the first of a run of full-swing cycles, or None.
+
+    A full-swing cycle reaches the given share of the supply and has a period
+    within the tolerance of the final one, so the restorer's first pulse
+    after enable, which swings fully but is no clock cycle, does not count.
+    """
+    final = clock(time, value, supply).frequency
+    if final is None:
+        return None
     table = cycle_table(time, value, supply)
     run = 0
-    for index, (start, _, swing) in enumerate(table):
+    for index, (start, period, swing) in enumerate(table):
         if start < enable:
             run = 0
             continue
-        run = run + 1 if swing >= full * supply else 0
+        steady = abs(period * final - 1) <= period_tolerance
+        run = run + 1 if swing >= full * supply and steady else 0
         if run == cycles:
             return table[index - cycles + 1][0] - enable
     return None

@@ -88,7 +88,7 @@ def main(argv=None):
         return 2
 
     for name, value in figures:
-        print(f"{name} = {value:.5g}")
+        print(f"{name} = {value:.6g}")
     return 0
 
 

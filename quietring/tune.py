@@ -17,8 +17,8 @@ from quietring.measure import WaveformError, clock, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-STOP = 600e-9
-STEP = 20e-12
+STOP = 300e-9
+STEP = 100e-12
 GAIN_STEP = 0.05
 SUPPLY_LOW, SUPPLY_HIGH = 1.08, 1.32
 TOLERANCE = 0.002

@@ -23,13 +23,13 @@ xbench en_drive code2_drive code1_drive code0_drive vtune_source reference_on ou
 set wr_singlescale
 set wr_vecnames
 save v(out)
-tran 20p 3.1u
+tran 100p 2.3u
 wrdata settled.txt v(out)
 
 alterparam supply_start=0
 alterparam enable_at=5u
 reset
-tran 20p 8u
+tran 100p 7.3u
 wrdata ramp.txt v(out)
 .endc
 

@@ -132,6 +132,16 @@ def test_start_time_after_growing_oscillation():
     assert started == pytest.approx(200e-9 + 0.9 * 300e-9, abs=1.5 / frequency)
 
 
+def test_start_time_skips_a_long_first_pulse():
+    period, enable = 1 / 64e6, 100e-9
+    time = np.arange(0, 1.2e-6, 20e-12)
+    # one 60 ns pulse right after enable, then a steady clock from 200 ns
+    value = np.where((time > enable) & (time < enable + 60e-9), SUPPLY, 0.0)
+    clocked = time >= 200e-9
+    value = np.where(clocked, np.where(((time - 200e-9) % period) < period / 2, SUPPLY, 0.0), value)
+    assert measure.start_time(time, value, SUPPLY, enable) == pytest.approx(100e-9, abs=0.1e-9)
+
+
 def test_start_time_without_clock_is_none():
     time = np.arange(0, 1e-6, 50e-12)
     assert measure.start_time(time, np.zeros_like(time), SUPPLY, 100e-9) is None
