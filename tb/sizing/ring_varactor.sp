@@ -1,6 +1,6 @@
 ring varactor: gate to VTUNE capacitance at 64 MHz against gate bias
 .include corner.lib
-.param width=32u
+.param width=36u
 .param length=1u
 .param vbias=0
 
