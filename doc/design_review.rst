@@ -27,8 +27,11 @@ Serious findings
      - Mirror at gm/ID 12, cascode at 18, 30 mV margins, stack at most 0.40 V. Ring devices long
        enough to hold VRING at 0.65 V or less at ss_cold. The cascode bias is a resistor level
        shift in the reference branch.
-     - ``make sizing-isrc_op CORNER=ss_cold`` prints both VSD - VDSAT margins and the ring current
-       at both supply ends (figures in the README). The pushing row at every corner.
+     - The clock testbench prints both VSD - VDSAT margins at every corner. At ss_cold (1.08 V,
+       -20 C) the whole oscillator gave 90 mV for the mirror and 127 mV for the cascode with VRING
+       at 0.604 V (``signoff run``, schematic). ``make sizing-isrc_op CORNER=ss_cold`` gave a ring
+       current of 200.2 to 201.3 uA over 1.08 to 1.32 V and VRING 0.46 to 0.65 V. The pushing row
+       at every corner.
    * - DR2
      - At the enable edge the mirror leaves triode and drops about a third of its channel charge
        onto the filtered gate. The gate steps by tens of mV and the error decays with the filter's
@@ -39,8 +42,8 @@ Serious findings
        the filter capacitor. Measurement testbenches start enabled from the operating point with
        ``.ic`` on one ring node.
      - The startup testbench prints the frequency error 2 us after EN and the time to settle
-       within 1% (``settled_error_2us_pct``, ``settled_settle_1pct_us``).
-       ``make sizing-isrc_enable`` prints the gate step.
+       within 1% (``settled_error_2us_pct``, ``settled_settle_1pct_us``): at most 0.003% and
+       0.58 us over the three corners. ``make sizing-isrc_enable`` prints the gate step.
    * - DR3
      - The layout fault cannot be caught in a configuration of kind models, which has no DRC, LVS
        or extraction.
@@ -62,7 +65,8 @@ Serious findings
        above the 1.5 V rating.
      - serious
      - The off plate is held at VRING by a weak PMOS.
-     - The clock testbench prints ``off_switch_max_v`` at every corner.
+     - The clock testbench prints ``off_switch_max_v`` at every corner: 1.15 V at most
+       (ss_cold), 0.90 V at ff_hot.
    * - DR6
      - A DC or slow C(V) counts an off bank unit as its whole MIM, so the model would read about
        18% low.
@@ -86,7 +90,8 @@ Serious findings
        ff_hot.
      - serious
      - Mirror area from flicker noise only, a MIM filter capacitor, drop at most 3 mV.
-     - ``make sizing-isrc_op CORNER=ff_hot`` prints ``leak_drop_mv``.
+     - The clock testbench prints ``filter_leak_drop_mv`` at every corner: 1.26 mV at ff_hot.
+       ``make sizing-isrc_op CORNER=ff_hot`` prints the same drop for the source alone.
    * - R2.1
      - Gaps between adjacent coarse codes can pass every row and still leave a die 2 MHz fast
        unable to reach 64 MHz at ss_cold.

@@ -44,6 +44,13 @@ Coarse span with 85 fF units
    64 MHz sat at code 3 or 4 (``make sizing-core_ring``). The unit is now 8 um by 8 um, 97 fF at
    tt, for a span of 1.85.
 
+Code step too large at ss_cold
+   The tune testbench at ss_cold gave a largest code step of 70.08% of the narrower fine range
+   (from code 0 to code 1 at 0.3 V), against the 70% of the ``coarse_step`` row. The varactor's
+   live window is narrowest there, so its fine range shrinks while the bank step does not. The
+   varactor grew from 32 um to 36 um, which gave 63.7% at ss_cold and raised the fine gain from
+   29.4 to 32.0 MHz/V (``signoff sim signoff/jinquietring.toml tune --corner ss_cold``).
+
 Coarse span at ff_hot (open)
    At ff_hot the MIM capacitance is about 10% lower (bcs) and the span is 1.67 against the plan's
    1.8 (``make sizing-core_ring CORNER=ff_hot``). 64 MHz is still inside code 5's range there with

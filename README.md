@@ -31,7 +31,43 @@ a ring node to a full-swing clock. The main figure is phase noise at 1 MHz offse
 
 ## Results
 
-RESULTS
+Figures from `signoff run signoff/jinquietring.toml` (schematic view, every block as transistors
+with estimated wire loads). The worst corner is given; the datasheet's extracted and model figures
+come with the drawn core and the model.
+
+| figure | limit | result | worst at | view |
+|---|---|---|---|---|
+| output swing at code 4, 0.6 V | at least 90% of VDD | 100.4% | ff_hot | schematic |
+| 64 MHz inside a code's fine range | margin at least 0 | 5.64 MHz | ff_hot | schematic |
+| fine-tuning gain at 64 MHz | 10 to 40 MHz/V | 31.8 to 33.1 MHz/V | tt | schematic |
+| frequency pushing at 64 MHz | at most 10 %/V | 1.54 %/V | tt | schematic |
+| start-up from EN | at most 2 us | 0.097 us | ss_cold | schematic |
+| output duty at 64 MHz | 45 to 55% | 51.6% | ss_cold | schematic |
+| supply power | at most 0.7 mW (tt) | 0.270 mW | tt | schematic |
+| restorer loop phase margin | at least 60 deg | 65.8 deg | ss_cold | schematic |
+| largest code step over fine range | at most 70% | 63.7% | ss_cold | schematic |
+| frequency sigma under mismatch (stretch) | at most 2% | 0.40% | tt, 20 samples | schematic |
+| phase noise at 1 MHz | at most -105 dBc/Hz | not built | | model |
+| phase noise at 1 MHz, typical (stretch) | at most -112 dBc/Hz | not built | | model |
+| model against extracted frequency | within 3% | not built | | model |
+
+The same run prints, beside the rows:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| frequency at code 4, 0.6 V (MHz) | 61.63 | 58.49 | 64.62 |
+| VRING (V) | 0.548 | 0.604 | 0.480 |
+| code and VTUNE for 64 MHz | 3, 0.692 V | 3, 0.620 V | 5, 0.487 V |
+| mirror VSD - VDSAT (mV) | 64 | 90 | 38 |
+| cascode VSD - VDSAT (mV) | 291 | 127 | 471 |
+| filter resistor leakage drop (mV) | 0.69 | 0.40 | 1.26 |
+| largest voltage across an off bank switch (V) | 1.04 | 1.15 | 0.90 |
+| frequency error 2 us after EN, settled supply (%) | 0.0005 | 0.003 | 0.002 |
+| time to settle within 1% after EN, settled supply (us) | 0.58 | 0.11 | 0.39 |
+| time to settle within 1% after EN, after the supply ramp (us) | 0.58 | 0.71 | 0.39 |
+
+The figures of the two budgets that were missed (source current noise and the coarse span at
+ff_hot) are in `doc/failures.rst`.
 
 ## Use
 
@@ -92,7 +128,16 @@ operating point, with one ring node held at 0 V for the operating point only.
 | restorer_loop | deck `tb/restorer_loop.sp` | phase margin of the restorer's self-bias loop, broken at the feedback resistor |
 | tune | command `quietring.tune` | trim search: every code at 0.3 and 0.9 V, the code holding 64 MHz with the most margin, VTUNE for 64 MHz, then gain, duty and pushing there, and the largest code step as a share of the fine range |
 
-RUNTIMES
+Run counts and CPU time of one `signoff run` (each run is one ngspice thread in its own folder):
+
+| testbench | runs | CPU time of one run |
+|---|---|---|
+| clock | 3 corners and 20 mismatch samples at tt | about 16 s |
+| startup | 3 corners, two transients each | about 160 s |
+| restorer_loop | 3 corners | about 2 s |
+| tune | 3 corners, 23 to 25 transients each, eight side by side | about 260 s |
+
+The whole `make test` took 5 min 11 s on 8 cores (31 min of CPU), the restorer fault included.
 
 Waveform measurements are in `quietring/measure.py`. A missing, empty, cut-off or garbled record
 is an error. A complete record without a steady clock gives swing 0 and no frequency. Swing is the
