@@ -42,7 +42,7 @@ Ring and bank
 Coarse span with 85 fF units
    Bank units of 85 fF per node gave f(code 0)/f(code 7) of only 1.67 to 1.72 at 0.6 V once
    64 MHz sat at code 3 or 4 (``make sizing-core_ring``). The unit is now 8 um by 8 um, 97 fF at
-   tt, for a span of 1.85.
+   tt, for a span of 1.85 (1.83 after the varactor grew, below).
 
 Code step too large at ss_cold
    The tune testbench at ss_cold gave a largest code step of 70.08% of the narrower fine range
@@ -52,10 +52,12 @@ Code step too large at ss_cold
    29.4 to 32.0 MHz/V (``signoff sim signoff/jinquietring.toml tune --corner ss_cold``).
 
 Coarse span at ff_hot (open)
-   At ff_hot the MIM capacitance is about 10% lower (bcs) and the span is 1.67 against the plan's
-   1.8 (``make sizing-core_ring CORNER=ff_hot``). 64 MHz is still inside code 5's range there with
-   6.3 MHz of margin. Units of about 110 fF with the base load held would reach 1.8. The row on
-   the span comes with the drawn core's configuration, so the case stands in ``signoff/pending``.
+   At ff_hot the MIM capacitance is about 10% lower (bcs) and the span is 1.65 against the plan's
+   1.8 (``make sizing-core_ring CORNER=ff_hot``, with the 36 um varactor; 1.67 with the 32 um one).
+   64 MHz is still inside code 5's range there with 5.6 MHz of margin (tune testbench). Larger
+   units raise the code step at ss_cold, which the wider varactor only just brought under 70%, so
+   the span and the step must be traded together with the base node load. The row on the span
+   comes with the drawn core's configuration, so the case stands in ``signoff/pending``.
 
 Restorer
 --------

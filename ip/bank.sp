@@ -6,62 +6,62 @@ CPLATE PLATE VSS 1f  ; lower plate wire estimate
 
 .subckt jqr_bank N1 N2 N3 N4 N5 CODE2 CODE1 CODE0 VRING VSS
 * node 1
-XC120 N1 P12 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.85
-XC121 N1 P12 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.85
-XC122 N1 P12 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.85
-XC123 N1 P12 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.85
+XC120 N1 P12 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.83 at tt
+XC121 N1 P12 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.83 at tt
+XC122 N1 P12 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.83 at tt
+XC123 N1 P12 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.83 at tt
 XS12 P12 CODE2 VRING VSS jqr_switch w=4u
-XC110 N1 P11 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.85
-XC111 N1 P11 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.85
+XC110 N1 P11 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.83 at tt
+XC111 N1 P11 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.83 at tt
 XS11 P11 CODE1 VRING VSS jqr_switch w=2u
-XC100 N1 P10 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.85
+XC100 N1 P10 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.83 at tt
 XS10 P10 CODE0 VRING VSS jqr_switch w=1u
 
 * node 2
-XC220 N2 P22 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.85
-XC221 N2 P22 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.85
-XC222 N2 P22 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.85
-XC223 N2 P22 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.85
+XC220 N2 P22 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.83 at tt
+XC221 N2 P22 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.83 at tt
+XC222 N2 P22 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.83 at tt
+XC223 N2 P22 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.83 at tt
 XS22 P22 CODE2 VRING VSS jqr_switch w=4u
-XC210 N2 P21 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.85
-XC211 N2 P21 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.85
+XC210 N2 P21 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.83 at tt
+XC211 N2 P21 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.83 at tt
 XS21 P21 CODE1 VRING VSS jqr_switch w=2u
-XC200 N2 P20 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.85
+XC200 N2 P20 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.83 at tt
 XS20 P20 CODE0 VRING VSS jqr_switch w=1u
 
 * node 3
-XC320 N3 P32 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.85
-XC321 N3 P32 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.85
-XC322 N3 P32 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.85
-XC323 N3 P32 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.85
+XC320 N3 P32 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.83 at tt
+XC321 N3 P32 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.83 at tt
+XC322 N3 P32 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.83 at tt
+XC323 N3 P32 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.83 at tt
 XS32 P32 CODE2 VRING VSS jqr_switch w=4u
-XC310 N3 P31 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.85
-XC311 N3 P31 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.85
+XC310 N3 P31 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.83 at tt
+XC311 N3 P31 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.83 at tt
 XS31 P31 CODE1 VRING VSS jqr_switch w=2u
-XC300 N3 P30 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.85
+XC300 N3 P30 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.83 at tt
 XS30 P30 CODE0 VRING VSS jqr_switch w=1u
 
 * node 4
-XC420 N4 P42 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.85
-XC421 N4 P42 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.85
-XC422 N4 P42 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.85
-XC423 N4 P42 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.85
+XC420 N4 P42 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.83 at tt
+XC421 N4 P42 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.83 at tt
+XC422 N4 P42 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.83 at tt
+XC423 N4 P42 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.83 at tt
 XS42 P42 CODE2 VRING VSS jqr_switch w=4u
-XC410 N4 P41 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.85
-XC411 N4 P41 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.85
+XC410 N4 P41 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.83 at tt
+XC411 N4 P41 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.83 at tt
 XS41 P41 CODE1 VRING VSS jqr_switch w=2u
-XC400 N4 P40 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.85
+XC400 N4 P40 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.83 at tt
 XS40 P40 CODE0 VRING VSS jqr_switch w=1u
 
 * node 5
-XC520 N5 P52 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.85
-XC521 N5 P52 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.85
-XC522 N5 P52 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.85
-XC523 N5 P52 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.85
+XC520 N5 P52 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.83 at tt
+XC521 N5 P52 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.83 at tt
+XC522 N5 P52 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.83 at tt
+XC523 N5 P52 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.83 at tt
 XS52 P52 CODE2 VRING VSS jqr_switch w=4u
-XC510 N5 P51 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.85
-XC511 N5 P51 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.85
+XC510 N5 P51 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.83 at tt
+XC511 N5 P51 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.83 at tt
 XS51 P51 CODE1 VRING VSS jqr_switch w=2u
-XC500 N5 P50 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.85
+XC500 N5 P50 cap_cmim w=8u l=8u  ; 97 fF unit, coarse ratio 1.83 at tt
 XS50 P50 CODE0 VRING VSS jqr_switch w=1u
 .ends jqr_bank
