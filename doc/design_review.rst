@@ -146,5 +146,6 @@ Minor findings
      - Noise budget corrected.
      - Comes with the model.
    * - A 30 pF MIM filter takes about 20,000 um2.
-     - The mirror's gate capacitance is counted.
-     - ``make sizing-isrc_op``
+     - The filter is 34 pF of cap_cmim (about 22,500 um2) with 1.2 MOhm of rhigh, since a
+       thick-oxide capacitor sits in depletion at this bias.
+     - No check yet. The area is counted when the source is drawn.
