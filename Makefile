@@ -29,11 +29,12 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration, whole, then the list of what is still open
+# the list of what is still open, then every configuration, whole, each ending with its verdict
 signoff:
+	@echo "== signoff/pending"; cat signoff/pending
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; signoff run $$config || status=1; \
-	done; cat signoff/pending; exit $$status
+	done; exit $$status
 
 sizing: $(addprefix sizing-,$(SIZING))
 

@@ -15,7 +15,8 @@ Wide single fingers lose current
 
 Enable kick on a noise-sized filter
    With the filter capacitor sized for noise (34 pF), the mirror's channel charge at the enable edge
-   stepped the filtered gate by -24 mV (``make sizing-isrc_enable``), and the error decayed with the
+   stepped the filtered gate by -24 mV (``make sizing-isrc_enable`` on the source before the delayed
+   release was added), and the error decayed with the
    filter's RC over tens of microseconds. About 170 pF would have been needed for a 2 mV step. The
    filter resistor is now bypassed while EN is low and for about 1.4 us after EN rises, so the diode
    absorbs the kick. The step left when the bypass lets go is 0.14 mV at tt and 0.54 mV at ff_hot.

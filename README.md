@@ -80,7 +80,7 @@ ff_hot) are in `doc/failures.rst`.
 The project needs `signoff`, the sign-off command installed on the machine, besides ngspice 45,
 Python 3.11 with the packages in `requirements.txt`, and the IHP SG13G2 kit under `$PDK_ROOT`.
 `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-every failure stands in `signoff/pending`, which `make test` prints after the verdict.
+every failure stands in `signoff/pending`, which `make test` prints before the runs.
 
 ## Ports
 
