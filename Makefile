@@ -14,7 +14,7 @@ spec = $(word $(1),$(corner_$(CORNER)))
 
 SIZING := $(patsubst tb/sizing/%.sp,%,$(wildcard tb/sizing/*.sp))
 
-.PHONY: all run test pytest signoff sizing clean $(addprefix sizing-,$(SIZING))
+.PHONY: all run test pytest signoff netlists sizing clean $(addprefix sizing-,$(SIZING))
 
 all: test
 
@@ -24,7 +24,13 @@ run:
 	signoff sim signoff/jinquietring.toml startup --corner tt --samples 0
 	signoff sim signoff/jinquietring.toml tune --corner tt --samples 0
 
-test: pytest signoff
+test: netlists pytest signoff
+
+# generated netlists, rebuilt where signoff compares them with the committed copies
+netlists: build/ip/bank.sp
+
+build/ip/bank.sp: ip/bank.py
+	$(PYTHON) ip/bank.py $@
 
 pytest:
 	$(PYTHON) -m pytest -q tests
