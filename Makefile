@@ -14,7 +14,7 @@ spec = $(word $(1),$(corner_$(CORNER)))
 
 SIZING := $(patsubst tb/sizing/%.sp,%,$(wildcard tb/sizing/*.sp))
 
-.PHONY: all run test pytest signoff netlists sizing clean $(addprefix sizing-,$(SIZING))
+.PHONY: all run test pytest signoff netlists layout sizing clean $(addprefix sizing-,$(SIZING))
 
 all: test
 
@@ -24,13 +24,18 @@ run:
 	signoff sim signoff/jinquietring.toml startup --corner tt --samples 0
 	signoff sim signoff/jinquietring.toml tune --corner tt --samples 0
 
-test: netlists pytest signoff
+test: netlists layout pytest signoff
 
 # generated netlists, rebuilt where signoff compares them with the committed copies
 netlists: build/ip/bank.sp
 
 build/ip/bank.sp: ip/bank.py
 	$(PYTHON) ip/bank.py $@
+
+# the drawn core: the kit's PCells from KLayout's Python, then the gdstk drawing
+layout:
+	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} layout/pcells.py build/layout/pcells.gds
+	$(PYTHON) layout/core.py build/layout
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -61,3 +66,72 @@ $(addprefix sizing-,$(SIZING)): sizing-%:
 
 clean:
 	rm -rf build
+
+# crossings of the ranges, transitions while running and the mismatch census, recorded outside CI
+CORNERS_CONFIG := tb/corners/crossings.toml
+CORNERS_WORK := build/work-crossings
+CROSSINGS ?= ss_cold_high ss_hot_low ff_hot_low ff_cold_high ff_wcs ss_bcs sf fs
+TRANSITION_CORNERS ?= ss_cold ff_hot
+MISMATCH_CORNERS ?= ss_cold ff_hot
+SAMPLES ?= 20
+CORNERS_JOBS ?= 2
+SETTING := $(CORNERS_WORK)/setting.log
+empty :=
+comma := ,
+commas = $(subst $(empty) $(empty),$(comma),$(strip $(1)))
+pairs = $(if $(1),$(call commas,$(wordlist 1,2,$(1))) $(call pairs,$(wordlist 3,$(words $(1)),$(1))))
+
+.PHONY: crossings transitions mismatch
+
+# clock, startup and restorer_loop at every crossing, then tune two corners at a time
+crossings:
+	@rm -rf $(CORNERS_WORK)/crossings; mkdir -p $(CORNERS_WORK)/crossings
+	signoff sim $(CORNERS_CONFIG) clock startup restorer_loop --corner $(call commas,$(CROSSINGS)) --samples 0 \
+	  --out $(CORNERS_WORK)/crossings/benches -j $(CORNERS_JOBS) 2>&1 | tee $(CORNERS_WORK)/crossings/benches.log
+	@for corners in $(call pairs,$(CROSSINGS)); do \
+	  echo "JQR_JOBS=1 signoff sim $(CORNERS_CONFIG) tune --corner $$corners --samples 0 -j $(CORNERS_JOBS)"; \
+	  JQR_JOBS=1 signoff sim $(CORNERS_CONFIG) tune --corner $$corners --samples 0 \
+	    --out $(CORNERS_WORK)/crossings/tune-$$corners -j $(CORNERS_JOBS) 2>&1 | tee $(CORNERS_WORK)/crossings/tune-$$corners.log; \
+	done
+	$(PYTHON) -m quietring.transitions table --benches clock,startup,restorer_loop,tune \
+	  --where $(call commas,$(CROSSINGS)) $(CORNERS_WORK)/crossings/*.log > $(CORNERS_WORK)/crossings/results.rst
+	@echo "results in $(CORNERS_WORK)/crossings/results.rst"
+
+# the 64 MHz setting that tune finds, remade when the circuit or the search changes
+$(SETTING): $(wildcard ip/*.sp) tb/fixture.sp quietring/tune.py quietring/trim.py quietring/measure.py
+	@mkdir -p $(CORNERS_WORK)
+	JQR_JOBS=1 signoff sim $(CORNERS_CONFIG) tune --corner $(call commas,$(sort $(TRANSITION_CORNERS) $(MISMATCH_CORNERS))) \
+	  --samples 0 --out $(CORNERS_WORK)/setting -j $(CORNERS_JOBS) 2>&1 | tee $@.part
+	@for corner in $(sort $(TRANSITION_CORNERS) $(MISMATCH_CORNERS)); do \
+	  $(PYTHON) -m quietring.transitions setting $@.part $$corner || exit 2; done
+	mv $@.part $@
+
+# code, EN and tuning events while running at each corner's 64 MHz setting
+transitions: $(SETTING)
+	@rm -rf $(CORNERS_WORK)/transitions; mkdir -p $(CORNERS_WORK)/transitions
+	@for corner in $(TRANSITION_CORNERS); do \
+	  setting=$$($(PYTHON) -m quietring.transitions setting $(SETTING) $$corner) || exit 2; \
+	  echo "signoff sim $(CORNERS_CONFIG) transitions --corner $$corner $$setting --at event=1,2,3,4,5,6,7,8 --samples 0 -j $(CORNERS_JOBS)"; \
+	  signoff sim $(CORNERS_CONFIG) transitions --corner $$corner $$setting --at event=1,2,3,4,5,6,7,8 --samples 0 \
+	    --out $(CORNERS_WORK)/transitions/$$corner -j $(CORNERS_JOBS) 2>&1 | tee $(CORNERS_WORK)/transitions/$$corner.log; \
+	done
+	$(PYTHON) -m quietring.transitions events --corners $(call commas,$(TRANSITION_CORNERS)) \
+	  $(CORNERS_WORK)/transitions/*.log > $(CORNERS_WORK)/transitions/results.rst
+	$(PYTHON) -m quietring.plot_transition $(CORNERS_WORK)/transitions doc/transition_worst.png
+	@echo "results in $(CORNERS_WORK)/transitions/results.rst"
+
+# start-up and duty under fixed-seed mismatch at each corner's nominal 64 MHz setting
+mismatch: $(SETTING)
+	@rm -rf $(CORNERS_WORK)/mismatch; mkdir -p $(CORNERS_WORK)/mismatch
+	signoff sim $(CORNERS_CONFIG) startup --corner $(call commas,$(MISMATCH_CORNERS)) --samples $(SAMPLES) \
+	  --out $(CORNERS_WORK)/mismatch/startup -j $(CORNERS_JOBS) 2>&1 | tee $(CORNERS_WORK)/mismatch/startup.log
+	@for corner in $(MISMATCH_CORNERS); do \
+	  setting=$$($(PYTHON) -m quietring.transitions setting $(SETTING) $$corner) || exit 2; \
+	  echo "signoff sim $(CORNERS_CONFIG) duty --corner $$corner $$setting --samples $(SAMPLES) -j $(CORNERS_JOBS)"; \
+	  signoff sim $(CORNERS_CONFIG) duty --corner $$corner $$setting --samples $(SAMPLES) \
+	    --out $(CORNERS_WORK)/mismatch/duty-$$corner -j $(CORNERS_JOBS) 2>&1 | tee $(CORNERS_WORK)/mismatch/duty-$$corner.log; \
+	done
+	$(PYTHON) -m quietring.transitions census --row startup_mismatch:max --row duty_mismatch:centre \
+	  --corners $(call commas,$(MISMATCH_CORNERS)) --samples $(SAMPLES) \
+	  $(CORNERS_WORK)/mismatch/*/spec/values.csv > $(CORNERS_WORK)/mismatch/results.rst
+	@echo "results in $(CORNERS_WORK)/mismatch/results.rst"

@@ -6,14 +6,15 @@ xcasref vdiode IREF xref VDD sg13_lv_pmos w=20u l=0.5u ng=5      ; cascode unit,
 xshift vdiode IREF VSS rppd w=1u l=77u                           ; 20 kOhm, 0.2 V puts mirror vsd 60 mV over vdsat, rppd spreads only 10 %
 
 * gate filter
-xfilter vdiode vgate VSS rhigh w=0.5u l=405u                     ; 1.2 MOhm, 4 kHz corner, gate leakage drop 1.3 mV at ff_hot
+xfilter vdiode vgate VSS rhigh w=0.5u l=203u                     ; 600 kOhm, 8 kHz corner, leakage drop and its 20 us tail half those of 1.2 MOhm
 xcap1 vgate VDD cap_cmim w=75u l=75u                             ; 8.4 pF, no gate leakage
 xcap2 vgate VDD cap_cmim w=75u l=75u                             ; 8.4 pF
 xcap3 vgate VDD cap_cmim w=75u l=75u                             ; 8.4 pF
 xcap4 vgate VDD cap_cmim w=75u l=75u                             ; 8.4 pF, 34 pF keeps resistor noise near 2e-24 A2/Hz
 
 * filter bypass, held on about 1.4 us past the enable edge so the diode absorbs the mirror kick
-xbypass vdiode hold vgate vdiode sg13_lv_pmos w=4u l=0.13u      ; own well, conducts with only 0.52 V of gate drive at ss_cold
+xbypass vdiode hold vgate vdiode sg13_lv_pmos w=40u l=0.13u ng=10   ; 1.2 kOhm at ss_cold with 0.54 V of drive, under the diode's 7.5 kOhm
+xdummy vgate holdb vgate vdiode sg13_lv_pmos w=20u l=0.13u ng=5     ; half of xbypass, cancels its gate overlap feedthrough at release
 
 * bypass release delay
 xdelayp delayr enb VDD VDD sg13_lv_pmos w=1u l=0.13u             ; minimum size, rhigh sets the rise
@@ -22,8 +23,10 @@ xdelayn delay enb VSS VSS sg13_lv_nmos w=1u l=0.13u              ; fast reset wh
 xdelayc delay VSS cap_cmim w=36.5u l=36.5u                       ; 2 pF
 xsharp1p delayb delay VDD VDD sg13_lv_pmos w=1u l=0.13u          ; minimum inverter, squares the ramp
 xsharp1n delayb delay VSS VSS sg13_lv_nmos w=0.5u l=0.13u        ; minimum inverter
-xsharp2p hold delayb VDD VDD sg13_lv_pmos w=1u l=0.13u           ; minimum inverter
-xsharp2n hold delayb VSS VSS sg13_lv_nmos w=0.5u l=0.13u         ; minimum inverter
+xsharp2p hold delayb VDD VDD sg13_lv_pmos w=0.15u l=12u          ; weak pull-up, xbypass turns off over about 200 ns and most of its channel charge drains to the diode
+xsharp2n hold delayb VSS VSS sg13_lv_nmos w=1u l=0.13u           ; turns xbypass on within a few ns of the disable edge
+xsharp3p holdb hold VDD VDD sg13_lv_pmos w=1u l=0.13u            ; one stage later, so xdummy turns on only once xbypass is off
+xsharp3n holdb hold VSS VSS sg13_lv_nmos w=0.5u l=0.13u          ; as xsharp3p
 
 * 1:20 mirror and cascode
 * fingers stay at 4 to 4.5 um because the model loses current on single fingers much wider than 10 um
@@ -43,5 +46,6 @@ cwire_drain drain VSS 50f
 cwire_vcasc vcasc VSS 30f
 cwire_vdiode vdiode VSS 20f
 cwire_hold hold VSS 10f
+cwire_holdb holdb VSS 5f
 cwire_delay delay VSS 10f
 .ends jqr_isrc

@@ -150,16 +150,17 @@ def start_time(time, value, supply, enable, full=0.9, cycles=8, period_tolerance
     return None
 
 
-def settling(time, value, supply, enable, after=2e-6, tolerance=0.01, average=4):
+def settling(time, value, supply, enable, reference, after=2e-6, tolerance=0.01, average=4):
     """Frequency error at a time after enable and the time to settle within tolerance.
 
-    The final frequency is that of the last eight cycles. Periods are
-    averaged over a few cycles so that the time step does not show as error.
-    Returns (error at enable + after, settling time), None where unknown.
+    Errors are taken against the reference frequency, which must come from a
+    separate run in the steady state: a record's own last cycles still carry
+    any slow tail. Periods are averaged over a few cycles so that the time
+    step does not show as error. Returns (error at enable + after, settling
+    time), None where unknown.
     """
-    final = clock(time, value, supply).frequency
-    if final is None:
-        return None, None
+    if not reference or reference <= 0:
+        raise ValueError("settling needs a positive reference frequency")
     table = [row for row in cycle_table(time, value, supply) if row[0] >= enable]
     if len(table) < average:
         return None, None
@@ -167,7 +168,7 @@ def settling(time, value, supply, enable, after=2e-6, tolerance=0.01, average=4)
     periods = np.array([row[1] for row in table])
     smooth = np.convolve(periods, np.ones(average) / average, mode="valid")
     centres = starts[: len(smooth)]
-    errors = 1 / smooth / final - 1
+    errors = 1 / smooth / reference - 1
 
     error_at = None
     if centres[0] <= enable + after <= centres[-1]:

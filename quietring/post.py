@@ -35,7 +35,15 @@ def clock_figures(folder, supply, stop):
     return figures
 
 
-def startup_figures(folder, supply, stop, enable, label):
+def reference_frequency(folder, supply, stop):
+    columns = read_wrdata(folder / "reference.txt", stop)
+    result = clock(columns["time"], columns["v(out)"], supply)
+    if result.frequency is None:
+        raise WaveformError("the enabled reference run holds no steady clock")
+    return result.frequency
+
+
+def startup_figures(folder, supply, stop, enable, label, reference):
     columns = read_wrdata(folder / f"{label}.txt", stop)
     time, out = columns["time"], columns["v(out)"]
     figures = []
@@ -44,9 +52,13 @@ def startup_figures(folder, supply, stop, enable, label):
         print(f"note: {label}: no run of eight full-swing cycles after enable", file=sys.stderr)
     else:
         figures.append(("t_start_us", started * 1e6))
-    error, settled = settling(time, out, supply, enable)
-    if error is not None:
-        figures.append((f"{label}_error_2us_pct", abs(100 * error)))
+        figures.append((f"{label}_start_us", started * 1e6))
+    error, settled = settling(time, out, supply, enable, reference)
+    if error is None:
+        print(f"note: {label}: the record does not reach 2 us after enable", file=sys.stderr)
+    else:
+        figures.append(("error_2us_pct", abs(100 * error)))
+        figures.append((f"{label}_error_2us_pct", 100 * error))
     if settled is not None:
         figures.append((f"{label}_settle_1pct_us", settled * 1e6))
     return figures
@@ -58,6 +70,8 @@ def main(argv=None):
     parser.add_argument("--stop", type=float, help="transient stop time of the clock deck")
     parser.add_argument("--record", action="append", default=[],
                         help="startup record as NAME:ENABLE:STOP, times in seconds")
+    parser.add_argument("--reference", type=float,
+                        help="stop time of the enabled startup reference record")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--supply", type=float, default=os.environ.get("SIGNOFF_VDD"))
     arguments = parser.parse_args(argv)
@@ -75,14 +89,17 @@ def main(argv=None):
         else:
             if not arguments.record:
                 raise WaveformError("no startup record named")
-            figures = []
+            if arguments.reference is None:
+                raise WaveformError("the startup records need the stop time of their reference")
+            reference = reference_frequency(folder, supply, arguments.reference)
+            figures = [("reference_f_mhz", reference / 1e6)]
             for record in arguments.record:
                 try:
                     label, enable, stop = record.split(":")
                     enable, stop = float(enable), float(stop)
                 except ValueError as error:
                     raise WaveformError(f"startup record {record} is not NAME:ENABLE:STOP") from error
-                figures += startup_figures(folder, supply, stop, enable, label)
+                figures += startup_figures(folder, supply, stop, enable, label, reference)
     except WaveformError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

@@ -1,8 +1,9 @@
 """Trim search of the whole oscillator at one corner.
 
 Sweeps every coarse code at both ends of the tuning range, picks the code
-whose fine range holds 64 MHz with the most margin, searches the tuning
-voltage for 64 MHz and measures gain, duty and pushing there.
+whose fine range holds 64 MHz with the most margin, sweeps that code and
+both neighbours on a grid of at most 30 mV, and measures gain, duty and
+pushing at the 64 MHz point interpolated on that grid.
 """
 
 import os
@@ -17,12 +18,11 @@ from quietring.measure import WaveformError, clock, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-STOP = 300e-9
+STOP = 250e-9
 STEP = 100e-12
 GAIN_STEP = 0.05
 SUPPLY_LOW, SUPPLY_HIGH = 1.08, 1.32
-TOLERANCE = 0.002
-ROUNDS = 3
+JOBS = 2
 
 
 class SimulationError(Exception):
@@ -37,7 +37,7 @@ class Setting:
 
     @property
     def name(self):
-        return f"code{self.code}_tune{self.tune * 1000:.0f}mv_vdd{self.supply * 1000:.0f}mv"
+        return f"code{self.code}_tune{self.tune * 1e4:.0f}e-4v_vdd{self.supply * 1000:.0f}mv"
 
 
 DECK = """tune {name}
@@ -118,39 +118,59 @@ class Bench:
         return [self.results[setting] for setting in settings]
 
 
+def sweep(bench, supply, codes, voltages):
+    """Frequency of each code at each tuning voltage, as code -> [(volts, hz)]."""
+    settings = [Setting(code, volts, supply) for code in codes for volts in voltages]
+    curves = {code: [] for code in codes}
+    for setting, result in zip(settings, bench.run(settings)):
+        curves[setting.code].append((setting.tune, result.frequency))
+    return curves
+
+
 def search(bench, supply):
-    codes = range(8)
-    ends = [Setting(code, tune, supply) for code in codes for tune in (trim.TUNE_LOW, trim.TUNE_HIGH)]
-    results = bench.run(ends)
-    table = {}
-    for setting, result in zip(ends, results):
-        table.setdefault(setting.code, [None, None])[setting.tune == trim.TUNE_HIGH] = result.frequency
-    table = {code: tuple(ends_hz) for code, ends_hz in table.items()}
-    for code in codes:
-        low, high = table[code]
+    """Code, tuning voltage, margin and step share of the 64 MHz setting."""
+    ends = sweep(bench, supply, range(8), (trim.TUNE_LOW, trim.TUNE_HIGH))
+    table = {code: (points[0][1], points[1][1]) for code, points in ends.items()}
+    for code, (low, high) in table.items():
         print(f"f_code{code}_low_tune_mhz = {low / 1e6:.4f}")
         print(f"f_code{code}_high_tune_mhz = {high / 1e6:.4f}")
 
-    code, margin = trim.best_code(table)
-    points = [(trim.TUNE_LOW, table[code][0]), (trim.TUNE_HIGH, table[code][1])]
+    # the end points only bound a code's range, so the codes near 64 MHz are swept
+    centre, _ = trim.best_code(table)
+    swept = [code for code in (centre - 1, centre, centre + 1) if code in table]
+    curves = sweep(bench, supply, swept, trim.grid())
+    windows = {}
+    for code in swept:
+        points = sorted(curves[code])
+        window = trim.live_window(points)
+        if window is None:
+            print(f"note: code {code} has no live window", file=sys.stderr)
+            continue
+        windows[code] = (points[window[0]][1], points[window[1]][1])
+        print(f"window_code{code}_low_v = {points[window[0]][0]:.3f}")
+        print(f"window_code{code}_high_v = {points[window[1]][0]:.3f}")
+    if not windows:
+        raise SimulationError(f"no live window at codes {swept}")
+
+    code, margin = trim.best_code(windows)
+    ranges = dict(table)
+    for swept_code in swept:
+        # a code with no window has a fine range of zero width
+        ranges[swept_code] = windows.get(swept_code, (table[swept_code][0],) * 2)
+    share = trim.largest_step_share(ranges)
+    tune = trim.tuning_for(curves[code])
     if margin < 0:
-        tune = min(points, key=lambda point: abs(point[1] - trim.TARGET_HZ))[0]
-        print(f"note: 64 MHz lies outside every code's range, the nearest end {tune} V is used",
+        print(f"note: 64 MHz lies outside every live window, the nearest end {tune:.3f} V is used",
               file=sys.stderr)
-    else:
-        # interpolate, then bracket the estimate with parallel runs
-        tune = None
-        for _ in range(ROUNDS):
-            estimate = trim.next_tuning(points)
-            span = 0.02 if tune is None else 0.005
-            trial = sorted({min(max(estimate + offset, trim.TUNE_LOW), trim.TUNE_HIGH)
-                            for offset in (-span, 0.0, span)})
-            trial_results = bench.run([Setting(code, volts, supply) for volts in trial])
-            points += [(volts, result.frequency) for volts, result in zip(trial, trial_results)]
-            tune, frequency = min(points, key=lambda point: abs(point[1] - trim.TARGET_HZ))
-            if abs(frequency / trim.TARGET_HZ - 1) < TOLERANCE:
-                break
-    return table, code, margin, tune
+    return curves, code, margin, share, tune
+
+
+def write_sweep(path, curves):
+    with open(path, "w") as handle:
+        handle.write("code,vtune_v,f_mhz\n")
+        for code, points in sorted(curves.items()):
+            for volts, frequency in sorted(points):
+                handle.write(f"{code},{volts:.4f},{frequency / 1e6:.5f}\n")
 
 
 def main():
@@ -162,11 +182,12 @@ def main():
     except KeyError as error:
         print(f"error: {error.args[0]} is not set; run this through signoff", file=sys.stderr)
         return 2
-    jobs = int(os.environ.get("JQR_JOBS", os.cpu_count() or 1))
+    jobs = int(os.environ.get("JQR_JOBS", JOBS))
     bench = Bench(folder, header, netlist, supply, jobs)
 
     try:
-        table, code, margin, tune = search(bench, supply)
+        curves, code, margin, share, tune = search(bench, supply)
+        write_sweep(Path(folder) / "sweep.csv", curves)
         low, high = max(tune - GAIN_STEP, trim.TUNE_LOW), min(tune + GAIN_STEP, trim.TUNE_HIGH)
         setting = Setting(code, tune, supply)
         at_setting, at_low, at_high, at_low_supply, at_high_supply = bench.run([
@@ -181,7 +202,7 @@ def main():
     print(f"vtune_v = {tune:.4f}")
     print(f"f_setting_mhz = {at_setting.frequency / 1e6:.4f}")
     print(f"margin_mhz = {margin / 1e6:.4f}")
-    print(f"step_share_pct = {100 * trim.largest_step_share(table):.2f}")
+    print(f"step_share_pct = {100 * share:.2f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.3f}")
     print(f"duty_pct = {100 * at_setting.duty:.3f}")
     print(f"pushing_pct_per_v = {trim.pushing(at_high_supply.frequency, at_low_supply.frequency):.3f}")

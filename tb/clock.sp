@@ -23,32 +23,21 @@ set wr_singlescale
 set wr_vecnames
 save v(out) i(vdd) v(xbench.xdut.vring) v(xbench.xdut.tap)
 + v(xbench.xdut.xsource.vdiode) v(xbench.xdut.xsource.vgate)
-+ v(xbench.xdut.xcore.xbank.p11) v(xbench.xdut.xcore.xbank.p10) v(xbench.xdut.xcore.xbank.p21)
-+ v(xbench.xdut.xcore.xbank.p20) v(xbench.xdut.xcore.xbank.p31) v(xbench.xdut.xcore.xbank.p30)
-+ v(xbench.xdut.xcore.xbank.p41) v(xbench.xdut.xcore.xbank.p40) v(xbench.xdut.xcore.xbank.p51)
-+ v(xbench.xdut.xcore.xbank.p50)
 save @n.xbench.xdut.xsource.xmirror.nsg13_lv_pmos[vds] @n.xbench.xdut.xsource.xmirror.nsg13_lv_pmos[vdss]
 save @n.xbench.xdut.xsource.xcascode.nsg13_lv_pmos[vds] @n.xbench.xdut.xsource.xcascode.nsg13_lv_pmos[vdss]
 tran 100p 500n
 wrdata clock.txt v(out) i(vdd) v(xbench.xdut.vring) v(xbench.xdut.tap)
 
-* off bank plates at code 4 (groups 1 and 0 of every node)
-let off_plate = max(v(xbench.xdut.xcore.xbank.p11), v(xbench.xdut.xcore.xbank.p10))
-let off_plate = max(off_plate, max(v(xbench.xdut.xcore.xbank.p21), v(xbench.xdut.xcore.xbank.p20)))
-let off_plate = max(off_plate, max(v(xbench.xdut.xcore.xbank.p31), v(xbench.xdut.xcore.xbank.p30)))
-let off_plate = max(off_plate, max(v(xbench.xdut.xcore.xbank.p41), v(xbench.xdut.xcore.xbank.p40)))
-let off_plate = max(off_plate, max(v(xbench.xdut.xcore.xbank.p51), v(xbench.xdut.xcore.xbank.p50)))
-let off_switch_max = vecmax(off_plate)
-echo "off_switch_max_v = $&off_switch_max"
-
-* source headroom and gate leakage drop at the last time point
-let last = length(time) - 1
-let margin_mirror = (@n.xbench.xdut.xsource.xmirror.nsg13_lv_pmos[vds][last] - @n.xbench.xdut.xsource.xmirror.nsg13_lv_pmos[vdss][last]) * 1000
-let margin_cascode = (@n.xbench.xdut.xsource.xcascode.nsg13_lv_pmos[vds][last] - @n.xbench.xdut.xsource.xcascode.nsg13_lv_pmos[vdss][last]) * 1000
-let leak_drop = abs(v(xbench.xdut.xsource.vdiode)[last] - v(xbench.xdut.xsource.vgate)[last]) * 1000
-echo "source_mirror_margin_mv = $&margin_mirror"
-echo "source_cascode_margin_mv = $&margin_cascode"
-echo "filter_leak_drop_mv = $&leak_drop"
+* source headroom and gate leakage drop, worst over the steady cycles
+let mirror_margin = (@n.xbench.xdut.xsource.xmirror.nsg13_lv_pmos[vds] - @n.xbench.xdut.xsource.xmirror.nsg13_lv_pmos[vdss]) * 1000
+let cascode_margin = (@n.xbench.xdut.xsource.xcascode.nsg13_lv_pmos[vds] - @n.xbench.xdut.xsource.xcascode.nsg13_lv_pmos[vdss]) * 1000
+let leak = abs(v(xbench.xdut.xsource.vdiode) - v(xbench.xdut.xsource.vgate)) * 1000
+meas tran source_mirror_margin_mv min mirror_margin from=300n to=500n
+meas tran source_cascode_margin_mv min cascode_margin from=300n to=500n
+meas tran filter_leak_drop_mv max leak from=300n to=500n
+echo "source_mirror_margin_mv = $&source_mirror_margin_mv"
+echo "source_cascode_margin_mv = $&source_cascode_margin_mv"
+echo "filter_leak_drop_mv = $&filter_leak_drop_mv"
 .endc
 
 .end

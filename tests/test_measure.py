@@ -147,14 +147,46 @@ def test_start_time_without_clock_is_none():
     assert measure.start_time(time, np.zeros_like(time), SUPPLY, 100e-9) is None
 
 
+def chirp(excess, decay, stop, step=20e-12):
+    time = np.arange(0, stop, step)
+    instant = 64e6 * (1 + excess * np.exp(-time / decay))
+    phase = 2 * np.pi * np.cumsum(instant) * step
+    return time, SUPPLY / 2 * (1 + np.sin(phase))
+
+
 def test_settling_of_a_chirp():
-    enable = 0.0
-    time = np.arange(0, 6e-6, 20e-12)
     # frequency starts 10% high and decays with 1 us
-    instant = 64e6 * (1 + 0.10 * np.exp(-time / 1e-6))
-    phase = 2 * np.pi * np.cumsum(instant) * 20e-12
-    value = SUPPLY / 2 * (1 + np.sin(phase))
-    error, settled = measure.settling(time, value, SUPPLY, enable)
-    expected_error = 0.10 * np.exp(-2.0) / (1 + 0.10 * np.exp(-6.0))
-    assert error == pytest.approx(expected_error, abs=0.002)
+    time, value = chirp(0.10, 1e-6, 6e-6)
+    error, settled = measure.settling(time, value, SUPPLY, 0.0, 64e6)
+    assert error == pytest.approx(0.10 * np.exp(-2.0), abs=0.002)
     assert settled == pytest.approx(np.log(10) * 1e-6, abs=0.1e-6)
+
+
+def test_settling_is_against_the_reference_not_the_record_end():
+    # a 0.5% tail decaying with 40 us is still 0.48% off 2 us after enable
+    time, value = chirp(0.005, 40e-6, 2.3e-6)
+    error, settled = measure.settling(time, value, SUPPLY, 0.0, 64e6)
+    assert error == pytest.approx(0.005 * np.exp(-2e-6 / 40e-6), abs=0.0003)
+    assert settled == pytest.approx(0.0, abs=0.1e-6)
+    error, _ = measure.settling(time, value, SUPPLY, 0.0, 64e6 * 1.02)
+    assert error == pytest.approx((1 + 0.005 * np.exp(-0.05)) / 1.02 - 1, abs=0.0003)
+
+
+def test_settling_below_the_reference_is_negative():
+    time, value = chirp(-0.03, 0.5e-6, 3e-6)
+    error, settled = measure.settling(time, value, SUPPLY, 0.0, 64e6)
+    assert error == pytest.approx(-0.03 * np.exp(-4.0), abs=0.0005)
+    assert settled == pytest.approx(np.log(3) * 0.5e-6, abs=0.1e-6)
+
+
+def test_settling_never_within_tolerance_is_none():
+    time, value = chirp(0.05, 1e-3, 2.5e-6)
+    error, settled = measure.settling(time, value, SUPPLY, 0.0, 64e6)
+    assert error == pytest.approx(0.05, abs=0.002)
+    assert settled is None
+
+
+def test_settling_without_reference_fails():
+    time, value = chirp(0.0, 1e-6, 1e-6)
+    with pytest.raises(ValueError):
+        measure.settling(time, value, SUPPLY, 0.0, None)

@@ -18,27 +18,39 @@ rload load 0 2.75k
 cload load 0 5p
 
 .control
-* settled reference: long delay, then a 2 us low pulse on EN
+* settled reference: long delay, then a 2 us low pulse on EN and the tail after it
 alterparam delay = 20u
-alterparam tfinal = 60u
+alterparam tfinal = 100u
 reset
-tran 2n 66u 0 20n
+tran 2n 144u 0 20n
 let iring = i(vsense) * 1e6
-meas tran ifinal avg iring from=58u to=60u
-meas tran vbefore find v(xsource.vgate) at=62.99u
-meas tran vlow min v(xsource.vgate) from=63u to=65u
-meas tran vhigh max v(xsource.vgate) from=63u to=65u
-meas tran vafter find v(xsource.vgate) at=65u
-meas tran iedge2 find iring at=65u
-meas tran istandby avg i(vdd) from=62u to=63u
-meas tran vclamp max v(vring) from=62u to=63u
+meas tran ifinal avg iring from=98u to=100u
+meas tran vbefore find v(xsource.vgate) at=100.99u
+meas tran vlow min v(xsource.vgate) from=103u to=105u
+meas tran vhigh max v(xsource.vgate) from=103u to=105u
+meas tran vafter find v(xsource.vgate) at=105u
+meas tran iedge2 find iring at=105u
+meas tran istandby avg i(vdd) from=102u to=103u
+meas tran vclamp max v(vring) from=102u to=103u
 let step = (vafter - vbefore) * 1000
 let kick = max(abs(vhigh - vbefore), abs(vlow - vbefore)) * 1000
 let err2 = (iedge2 / ifinal - 1) * 100
+meas tran iedge5 find iring at=108u
+meas tran iedge10 find iring at=113u
+meas tran iedge20 find iring at=123u
+meas tran iedge40 find iring at=143u
+let err5 = (iedge5 / ifinal - 1) * 100
+let err10 = (iedge10 / ifinal - 1) * 100
+let err20 = (iedge20 / ifinal - 1) * 100
+let err40 = (iedge40 / ifinal - 1) * 100
 echo "ring_final_ua = $&ifinal"
 echo "gate_step_mv = $&step"
 echo "gate_kick_peak_mv = $&kick"
 echo "toggle_err_2us_pct = $&err2"
+echo "toggle_err_5us_pct = $&err5"
+echo "toggle_err_10us_pct = $&err10"
+echo "toggle_err_20us_pct = $&err20"
+echo "toggle_err_40us_pct = $&err40"
 let standby = -istandby * 1e6
 let clampmv = vclamp * 1000
 echo "standby_ua = $&standby"
