@@ -24,7 +24,7 @@ run:
 	signoff sim signoff/jinquietring.toml startup --corner tt --samples 0
 	signoff sim signoff/jinquietring.toml tune --corner tt --samples 0
 
-test: netlists layout pytest signoff
+test: netlists layout rules pytest signoff
 
 # generated netlists, rebuilt where signoff compares them with the committed copies
 netlists: build/ip/bank.sp
@@ -36,6 +36,11 @@ build/ip/bank.sp: ip/bank.py
 layout:
 	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} layout/pcells.py build/layout/pcells.gds
 	$(PYTHON) layout/core.py build/layout
+
+# latch-up tie distance and the wide-metal spacing rules on the drawn core, after make layout
+.PHONY: rules
+rules:
+	$(PYTHON) layout/rules.py build/layout/jqr_core.gds jqr_core --absent TopMetal2
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -75,33 +80,34 @@ TRANSITION_CORNERS ?= ss_cold ff_hot
 MISMATCH_CORNERS ?= ss_cold ff_hot
 SAMPLES ?= 20
 CORNERS_JOBS ?= 2
+CORNERS_VIEW ?= --schematic
 SETTING := $(CORNERS_WORK)/setting.log
-empty :=
-comma := ,
-commas = $(subst $(empty) $(empty),$(comma),$(strip $(1)))
-pairs = $(if $(1),$(call commas,$(wordlist 1,2,$(1))) $(call pairs,$(wordlist 3,$(words $(1)),$(1))))
+corners_empty :=
+corners_commas = $(subst $(corners_empty) $(corners_empty),$(strip ,),$(strip $(1)))
+corners_pairs = $(if $(1),$(call corners_commas,$(wordlist 1,2,$(1))) $(call corners_pairs,$(wordlist 3,$(words $(1)),$(1))))
 
 .PHONY: crossings transitions mismatch
 
 # clock, startup and restorer_loop at every crossing, then tune two corners at a time
 crossings:
 	@rm -rf $(CORNERS_WORK)/crossings; mkdir -p $(CORNERS_WORK)/crossings
-	signoff sim $(CORNERS_CONFIG) clock startup restorer_loop --corner $(call commas,$(CROSSINGS)) --samples 0 \
+	signoff sim $(CORNERS_CONFIG) clock startup restorer_loop --corner $(call corners_commas,$(CROSSINGS)) --samples 0 $(CORNERS_VIEW) \
 	  --out $(CORNERS_WORK)/crossings/benches -j $(CORNERS_JOBS) 2>&1 | tee $(CORNERS_WORK)/crossings/benches.log
-	@for corners in $(call pairs,$(CROSSINGS)); do \
-	  echo "JQR_JOBS=1 signoff sim $(CORNERS_CONFIG) tune --corner $$corners --samples 0 -j $(CORNERS_JOBS)"; \
-	  JQR_JOBS=1 signoff sim $(CORNERS_CONFIG) tune --corner $$corners --samples 0 \
+	@for corners in $(call corners_pairs,$(CROSSINGS)); do \
+	  echo "JQR_JOBS=1 signoff sim $(CORNERS_CONFIG) tune --corner $$corners --samples 0 $(CORNERS_VIEW) -j $(CORNERS_JOBS)"; \
+	  JQR_JOBS=1 signoff sim $(CORNERS_CONFIG) tune --corner $$corners --samples 0 $(CORNERS_VIEW) \
 	    --out $(CORNERS_WORK)/crossings/tune-$$corners -j $(CORNERS_JOBS) 2>&1 | tee $(CORNERS_WORK)/crossings/tune-$$corners.log; \
 	done
 	$(PYTHON) -m quietring.transitions table --benches clock,startup,restorer_loop,tune \
-	  --where $(call commas,$(CROSSINGS)) $(CORNERS_WORK)/crossings/*.log > $(CORNERS_WORK)/crossings/results.rst
+	  --where $(call corners_commas,$(CROSSINGS)) $(CORNERS_WORK)/crossings/*.log > $(CORNERS_WORK)/crossings/results.rst
 	@echo "results in $(CORNERS_WORK)/crossings/results.rst"
 
 # the 64 MHz setting that tune finds, remade when the circuit or the search changes
-$(SETTING): $(wildcard ip/*.sp) tb/fixture.sp quietring/tune.py quietring/trim.py quietring/measure.py
+$(SETTING): $(wildcard ip/*.sp) tb/fixture.sp quietring/tune.py quietring/trim.py quietring/measure.py \
+  signoff/jinquietring.toml $(CORNERS_CONFIG)
 	@mkdir -p $(CORNERS_WORK)
-	JQR_JOBS=1 signoff sim $(CORNERS_CONFIG) tune --corner $(call commas,$(sort $(TRANSITION_CORNERS) $(MISMATCH_CORNERS))) \
-	  --samples 0 --out $(CORNERS_WORK)/setting -j $(CORNERS_JOBS) 2>&1 | tee $@.part
+	JQR_JOBS=1 signoff sim $(CORNERS_CONFIG) tune --corner $(call corners_commas,$(sort $(TRANSITION_CORNERS) $(MISMATCH_CORNERS))) \
+	  --samples 0 $(CORNERS_VIEW) --out $(CORNERS_WORK)/setting -j $(CORNERS_JOBS) 2>&1 | tee $@.part
 	@for corner in $(sort $(TRANSITION_CORNERS) $(MISMATCH_CORNERS)); do \
 	  $(PYTHON) -m quietring.transitions setting $@.part $$corner || exit 2; done
 	mv $@.part $@
@@ -111,11 +117,11 @@ transitions: $(SETTING)
 	@rm -rf $(CORNERS_WORK)/transitions; mkdir -p $(CORNERS_WORK)/transitions
 	@for corner in $(TRANSITION_CORNERS); do \
 	  setting=$$($(PYTHON) -m quietring.transitions setting $(SETTING) $$corner) || exit 2; \
-	  echo "signoff sim $(CORNERS_CONFIG) transitions --corner $$corner $$setting --at event=1,2,3,4,5,6,7,8 --samples 0 -j $(CORNERS_JOBS)"; \
-	  signoff sim $(CORNERS_CONFIG) transitions --corner $$corner $$setting --at event=1,2,3,4,5,6,7,8 --samples 0 \
+	  echo "signoff sim $(CORNERS_CONFIG) transitions --corner $$corner $$setting --at event=1,2,3,4,5,6,7,8 --samples 0 $(CORNERS_VIEW) -j $(CORNERS_JOBS)"; \
+	  signoff sim $(CORNERS_CONFIG) transitions --corner $$corner $$setting --at event=1,2,3,4,5,6,7,8 --samples 0 $(CORNERS_VIEW) \
 	    --out $(CORNERS_WORK)/transitions/$$corner -j $(CORNERS_JOBS) 2>&1 | tee $(CORNERS_WORK)/transitions/$$corner.log; \
 	done
-	$(PYTHON) -m quietring.transitions events --corners $(call commas,$(TRANSITION_CORNERS)) \
+	$(PYTHON) -m quietring.transitions events --corners $(call corners_commas,$(TRANSITION_CORNERS)) \
 	  $(CORNERS_WORK)/transitions/*.log > $(CORNERS_WORK)/transitions/results.rst
 	$(PYTHON) -m quietring.plot_transition $(CORNERS_WORK)/transitions doc/transition_worst.png
 	@echo "results in $(CORNERS_WORK)/transitions/results.rst"
@@ -123,15 +129,15 @@ transitions: $(SETTING)
 # start-up and duty under fixed-seed mismatch at each corner's nominal 64 MHz setting
 mismatch: $(SETTING)
 	@rm -rf $(CORNERS_WORK)/mismatch; mkdir -p $(CORNERS_WORK)/mismatch
-	signoff sim $(CORNERS_CONFIG) startup --corner $(call commas,$(MISMATCH_CORNERS)) --samples $(SAMPLES) \
+	signoff sim $(CORNERS_CONFIG) startup --corner $(call corners_commas,$(MISMATCH_CORNERS)) --samples $(SAMPLES) $(CORNERS_VIEW) \
 	  --out $(CORNERS_WORK)/mismatch/startup -j $(CORNERS_JOBS) 2>&1 | tee $(CORNERS_WORK)/mismatch/startup.log
 	@for corner in $(MISMATCH_CORNERS); do \
 	  setting=$$($(PYTHON) -m quietring.transitions setting $(SETTING) $$corner) || exit 2; \
-	  echo "signoff sim $(CORNERS_CONFIG) duty --corner $$corner $$setting --samples $(SAMPLES) -j $(CORNERS_JOBS)"; \
-	  signoff sim $(CORNERS_CONFIG) duty --corner $$corner $$setting --samples $(SAMPLES) \
+	  echo "signoff sim $(CORNERS_CONFIG) duty --corner $$corner $$setting --samples $(SAMPLES) $(CORNERS_VIEW) -j $(CORNERS_JOBS)"; \
+	  signoff sim $(CORNERS_CONFIG) duty --corner $$corner $$setting --samples $(SAMPLES) $(CORNERS_VIEW) \
 	    --out $(CORNERS_WORK)/mismatch/duty-$$corner -j $(CORNERS_JOBS) 2>&1 | tee $(CORNERS_WORK)/mismatch/duty-$$corner.log; \
 	done
 	$(PYTHON) -m quietring.transitions census --row startup_mismatch:max --row duty_mismatch:centre \
-	  --corners $(call commas,$(MISMATCH_CORNERS)) --samples $(SAMPLES) \
+	  --corners $(call corners_commas,$(MISMATCH_CORNERS)) --samples $(SAMPLES) \
 	  $(CORNERS_WORK)/mismatch/*/spec/values.csv > $(CORNERS_WORK)/mismatch/results.rst
 	@echo "results in $(CORNERS_WORK)/mismatch/results.rst"
