@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each entry is a failure met while designing, with its cause and its fix. Figures name the run that
-made them; all are schematic simulations.
+made them and are schematic simulations unless they say extracted.
 
 Source
 ------
@@ -31,11 +31,38 @@ Level shift on rhigh
    which spreads about 10%.
 
 Source current noise over budget (open)
-   ``make sizing-isrc_op`` gives 6.26e-23 A2/Hz at 1 MHz at tt against the plan's 4e-23 (1.9 dB
-   over). The model puts the mirror's own thermal noise alone at 5.7e-23, about 0.9 times 2qI at
-   gm/ID 12. gm/ID 7 would bring that term to about 3.9e-23 but breaks the 0.40 V stack at
-   ss_cold. With df/dI of 0.29 MHz/uA the source term is still about -115.8 dBc/Hz, inside the
-   model's -115 dBc/Hz goal. The figure is checked again when the model is built.
+   ``make sizing-isrc_op`` gave 6.26e-23 A2/Hz at 1 MHz at tt against the plan's 4e-23 (1.9 dB
+   over), and 6.40e-23 since the filter resistor was halved. The model puts the mirror's own
+   thermal noise alone at 5.7e-23, about 0.9 times 2qI at gm/ID 12. gm/ID 7 would bring that term
+   to about 3.9e-23 but breaks the 0.40 V stack at ss_cold. With df/dI of 0.29 MHz/uA the source
+   term is about -115.7 dBc/Hz, inside the model's -115 dBc/Hz goal. The figure is checked again when the model is built.
+
+Weak filter bypass at ss_cold
+   The first bypass, a 4 um PMOS between the diode and the filtered gate, had only 0.54 V of gate
+   drive at ss_cold and 11.6 kOhm of on-resistance (``make sizing-isrc_bypass CORNER=ss_cold``), so
+   the gate step left by a 30 ns disable pulse settled with about 650 ns. The frequency was within 1%
+   only 1.21 us after re-enable (startup testbench, ss_cold, schematic). The bypass is now 40 um,
+   1.2 kOhm at ss_cold, and the time constant is set by the diode's own 7.5 kOhm (294 ns). The same
+   pulse now settles within 1% in 0.88 us.
+
+Charge of the wide bypass at release
+   The 40 um bypass dropped its channel charge and gate overlap charge onto the 34 pF filter when it
+   let go. With a half-size dummy driven one stage before the bypass, the ring current was still
+   -0.44% off 2 us after a re-enable at ff_hot (``make sizing-isrc_enable``, ``toggle_err_2us_pct``),
+   because the dummy turned on while the bypass still conducted and the filter side, not the diode,
+   takes nearly all the channel charge of a fast edge. The dummy is now driven one stage after the
+   bypass, and the bypass gate rises through a weak pull-up over about 200 ns, so most of the channel
+   charge drains to the diode while the channel still conducts. The residue is -0.13% at ff_hot and
+   +0.17% at ss_cold.
+
+Filter leakage tail
+   The bypass removes the filter's leakage drop while EN is low, and the drop rebuilds through the
+   filter after the bypass lets go. With 1.2 MOhm the frequency was 0.39% high 2 us after a long
+   disable at ss_cold against a separate enabled run (startup testbench, schematic), with a time
+   constant of about 41 us. The filter resistor is now 600 kOhm, which halves both the drop (0.19,
+   0.33 and 0.55 mV at ss_cold, tt and ff_hot, ``make sizing-isrc_op``) and the time constant
+   (20 us). The resistor's noise raises the source's output noise from 6.26e-23 to 6.40e-23 A2/Hz at
+   1 MHz at tt.
 
 Ring and bank
 -------------
@@ -52,13 +79,47 @@ Code step too large at ss_cold
    varactor grew from 32 um to 36 um, which gave 63.7% at ss_cold and raised the fine gain from
    29.4 to 32.0 MHz/V (``signoff sim signoff/jinquietring.toml tune --corner ss_cold``).
 
-Coarse span at ff_hot (open)
-   At ff_hot the MIM capacitance is about 10% lower (bcs) and the span is 1.65 against the plan's
-   1.8 (``make sizing-core_ring CORNER=ff_hot``, with the 36 um varactor; 1.67 with the 32 um one).
-   64 MHz is still inside code 5's range there with 5.6 MHz of margin (tune testbench). Larger
-   units raise the code step at ss_cold, which the wider varactor only just brought under 70%, so
-   the span and the step must be traded together with the base node load. The row on the span
-   comes with the drawn core's configuration, so the case stands in ``signoff/pending``.
+Coarse span at ff_hot (open, three attempts)
+   The ``coarse_span`` row of ``signoff/core.toml`` asks f(code 0) / f(code 7) of at least 1.8 at
+   0.6 V. The drawn core gives 1.778 at tt, 1.955 at ss_cold and 1.615 at ff_hot (extracted, about
+   62 fF of wiring per node), against 1.836, 2.039 and 1.654 on the schematic. At ff_hot the MIM is
+   about 10% under typical (bcs) while the stage's MOS capacitance is not. Each attempt below was a
+   run of ``tb/sizing/core_ring.sp`` on the schematic at ff_hot and ss_cold, with the sizes changed
+   in a copy of the netlists:
+
+   1. Unit 9 um and varactor 46 um (both about +27%): span 1.761 at ff_hot. The whole plan moves
+      down, so 64 MHz sits at code 2 at ss_cold.
+   2. Unit 10 um and varactor 56 um: span 1.868 at ff_hot, but 64 MHz falls to code 1 at ss_cold and
+      codes 3 to 7 lie below 51 MHz there, so a fast die has no code to spare.
+   3. Smaller stage devices to cut the fixed load (nMOS 21 um by 0.45 um, pMOS 75 um by 0.4 um), with
+      unit 9 um and varactor 46 um: span 1.903 at ff_hot, 64 MHz at code 4, VRING 0.619 V at
+      ss_cold. The varactor's gain grows with its size, so the gain at 64 MHz rises to about
+      41 MHz/V, over the 40 MHz/V of the ``kvco`` row. With unit 8.5 um and varactor 40 or 42 um the
+      span is 1.855 or 1.838 on the schematic (about 1.81 or 1.79 once the wiring is added), the
+      largest code step at ss_cold rises from 52.5% to 58.3% or 55.6% in the same testbench (about 68
+      to 72% in the trim search), and the gain rises by 11 to 17%.
+
+   With 200 uA and VRING at most 0.65 V at ss_cold, the span at ff_hot, the gain at 64 MHz and the
+   code step at ss_cold are traded against each other, and no sizing tried meets all three with any
+   margin. The sizes were kept, since 64 MHz lies inside a live window at every corner with 4.5 MHz or
+   more to spare (tune testbench, extracted core). The row stays in ``signoff/pending`` with 1.615 at
+   ff_hot.
+
+Layout
+------
+
+Drain via enclosure at the first pMOS finger
+   The first drawing put the output Metal2 bar from the leftmost nMOS drain, so the pMOS drain further
+   left lacked its Metal2 end enclosure (M2.c1). The bar now starts at the leftmost drain of either
+   device.
+
+Coupling between ring straps
+   With the full-height input and output straps 1.0 um apart, extraction put 9.2 fF between
+   neighbouring ring nodes. Moving them 1.5 um apart brought it to 6.1 to 7.2 fF.
+
+Switch riser too close to a code riser
+   After that move a switch's Metal2 source riser came within 0.08 um of the neighbouring code riser's
+   via stack (M2.b). The source riser now sits 0.3 um further right.
 
 Restorer
 --------
@@ -66,12 +127,38 @@ Restorer
 Feedback resistor too long
    A feedback resistor longer than 520 kOhm took the self-bias loop's phase margin below 60
    degrees at ss_cold, because the rhigh line's distributed capacitance adds phase inside the
-   loop. The resistor is four 130 kOhm segments. The loop's unity-gain frequency (32 to 69 MHz,
-   ``restorer_loop``) then lies near the 64 MHz signal, which the restorer still restores from
-   25 mV of input at every corner.
+   loop. The resistor was four 130 kOhm segments.
+
+Self-bias loop crossing over at the signal
+   With that line the input saw 520 kOhm divided by one plus the first inverter's gain, so the
+   loop reached unity gain at the coupling's high-pass corner: 46 MHz at ss_cold, 88 MHz at tt and
+   158 MHz at ff_hot, and the first inverter's input at 64 MHz lay 1.8 to 7.9 dB below the coupling
+   divider. A first repair, a single ten-segment line of 1.3 MOhm with a 216 fF coupling MIM, gave an
+   output duty of 45.87% at ss_cold at the 64 MHz setting (tune testbench, extracted core), near the
+   45% limit. The line is now a tee: 130 kOhm from the input to a 600 fF MIM to VSS, and 650 kOhm from
+   there to the inverter output, with the 37.5 fF coupling kept. The MIM holds the tee's middle at
+   signal frequencies, so the input sees 130 kOhm undivided, and the loop crosses over at 3.7, 5.2 and
+   8.1 MHz at ss_cold, tt and ff_hot with 67.0, 69.7 and 71.4 degrees of margin (``restorer_loop``,
+   now by double injection at the break, with the output loaded by four inverters). The duty at the
+   64 MHz setting at ss_cold is 51.6% (code 2, 0.749 V, extracted core, 1.2 us record).
 
 Measurement
 -----------
+
+Fine range taken at the range's ends
+   The trim search first judged a code's fine range by its frequencies at 0.3 and 0.9 V and the gain
+   by 50 mV either side of 64 MHz. A sweep in 15 mV steps found the gain changing sign near 0.33 V at
+   ss_cold (code 3: 70.522, 70.540, 70.545 and 70.484 MHz at 0.300, 0.315, 0.330 and 0.360 V) and
+   falling to 5 to 7 MHz/V above 0.84 V at ff_hot, which no row saw. The trim search now sweeps the
+   chosen code and both neighbours in 30 mV steps and takes the margin and the code step over each
+   code's live window. With the extracted core the windows start at 0.36 to 0.39 V at ss_cold and end
+   at 0.81 to 0.84 V at ff_hot, and every row is met without widening them.
+
+Settling measured against its own record
+   The startup testbench took the steady frequency from the last cycles of its own 2.3 us record,
+   which still carried the filter's leakage tail, and reported 0.003% 2 us after EN. Against a separate
+   enabled run the same record was 0.37% off at ss_cold and 0.58% at ff_hot. The startup testbench now
+   opens with an enabled reference run, and ``quietring.measure.settling`` needs that reference.
 
 Restorer wake-up pulse taken as a clock cycle
    The first startup run reported a start time of 0.34 ns. The restorer's output rises as soon as

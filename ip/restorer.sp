@@ -3,11 +3,14 @@ XC1 IN A cap_cmim w=5u l=5u  ; 37.5 fF, A swings 0.36 V for a 0.55 V ring swing 
 .ends jqr_restorer_coupling
 
 .subckt jqr_restorer_feedback A FB VSS
-* four segments of one meander, so the line capacitance is spread along it
-XR1 A M1 VSS rhigh w=0.5u l=40u  ; 130 kohm per segment at tt, 520 kohm in all, longer drops phase margin below 60 deg at ss_cold
-XR2 M1 M2 VSS rhigh w=0.5u l=40u  ; as XR1
-XR3 M2 M3 VSS rhigh w=0.5u l=40u  ; as XR1
-XR4 M3 FB VSS rhigh w=0.5u l=40u  ; as XR1
+* tee: a short arm to A, the MIM to VSS, a long arm to FB, one meander each so the line capacitance is spread
+XR1 A T VSS rhigh w=0.5u l=40u  ; 130 kohm at tt
+XCT T VSS cap_cmim w=20u l=20u  ; 600 fF
+XR2 T M1 VSS rhigh w=0.5u l=40u  ; 650 kohm in five segments at tt
+XR3 M1 M2 VSS rhigh w=0.5u l=40u  ; as XR2
+XR4 M2 M3 VSS rhigh w=0.5u l=40u  ; as XR2
+XR5 M3 M4 VSS rhigh w=0.5u l=40u  ; as XR2
+XR6 M4 FB VSS rhigh w=0.5u l=40u  ; as XR2
 .ends jqr_restorer_feedback
 
 .subckt jqr_restorer_input A FB EN ENB VDD VSS
