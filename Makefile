@@ -80,7 +80,7 @@ TRANSITION_CORNERS ?= ss_cold ff_hot
 MISMATCH_CORNERS ?= ss_cold ff_hot
 SAMPLES ?= 20
 CORNERS_JOBS ?= 2
-CORNERS_VIEW ?= --schematic
+CORNERS_VIEW ?=
 SETTING := $(CORNERS_WORK)/setting.log
 corners_empty :=
 corners_commas = $(subst $(corners_empty) $(corners_empty),$(strip ,),$(strip $(1)))
@@ -88,16 +88,13 @@ corners_pairs = $(if $(1),$(call corners_commas,$(wordlist 1,2,$(1))) $(call cor
 
 .PHONY: crossings transitions mismatch
 
-# clock, startup and restorer_loop at every crossing, then tune two corners at a time
+# clock, startup and restorer_loop at every crossing, then tune at every crossing, one ngspice a search
 crossings:
 	@rm -rf $(CORNERS_WORK)/crossings; mkdir -p $(CORNERS_WORK)/crossings
 	signoff sim $(CORNERS_CONFIG) clock startup restorer_loop --corner $(call corners_commas,$(CROSSINGS)) --samples 0 $(CORNERS_VIEW) \
 	  --out $(CORNERS_WORK)/crossings/benches -j $(CORNERS_JOBS) 2>&1 | tee $(CORNERS_WORK)/crossings/benches.log
-	@for corners in $(call corners_pairs,$(CROSSINGS)); do \
-	  echo "JQR_JOBS=1 signoff sim $(CORNERS_CONFIG) tune --corner $$corners --samples 0 $(CORNERS_VIEW) -j $(CORNERS_JOBS)"; \
-	  JQR_JOBS=1 signoff sim $(CORNERS_CONFIG) tune --corner $$corners --samples 0 $(CORNERS_VIEW) \
-	    --out $(CORNERS_WORK)/crossings/tune-$$corners -j $(CORNERS_JOBS) 2>&1 | tee $(CORNERS_WORK)/crossings/tune-$$corners.log; \
-	done
+	JQR_JOBS=1 signoff sim $(CORNERS_CONFIG) tune --corner $(call corners_commas,$(CROSSINGS)) --samples 0 $(CORNERS_VIEW) \
+	  --out $(CORNERS_WORK)/crossings/tune -j $(CORNERS_JOBS) 2>&1 | tee $(CORNERS_WORK)/crossings/tune.log
 	$(PYTHON) -m quietring.transitions table --benches clock,startup,restorer_loop,tune \
 	  --where $(call corners_commas,$(CROSSINGS)) $(CORNERS_WORK)/crossings/*.log > $(CORNERS_WORK)/crossings/results.rst
 	@echo "results in $(CORNERS_WORK)/crossings/results.rst"
@@ -129,13 +126,11 @@ transitions: $(SETTING)
 # start-up and duty under fixed-seed mismatch at each corner's nominal 64 MHz setting
 mismatch: $(SETTING)
 	@rm -rf $(CORNERS_WORK)/mismatch; mkdir -p $(CORNERS_WORK)/mismatch
-	signoff sim $(CORNERS_CONFIG) startup --corner $(call corners_commas,$(MISMATCH_CORNERS)) --samples $(SAMPLES) $(CORNERS_VIEW) \
-	  --out $(CORNERS_WORK)/mismatch/startup -j $(CORNERS_JOBS) 2>&1 | tee $(CORNERS_WORK)/mismatch/startup.log
 	@for corner in $(MISMATCH_CORNERS); do \
 	  setting=$$($(PYTHON) -m quietring.transitions setting $(SETTING) $$corner) || exit 2; \
-	  echo "signoff sim $(CORNERS_CONFIG) duty --corner $$corner $$setting --samples $(SAMPLES) $(CORNERS_VIEW) -j $(CORNERS_JOBS)"; \
-	  signoff sim $(CORNERS_CONFIG) duty --corner $$corner $$setting --samples $(SAMPLES) $(CORNERS_VIEW) \
-	    --out $(CORNERS_WORK)/mismatch/duty-$$corner -j $(CORNERS_JOBS) 2>&1 | tee $(CORNERS_WORK)/mismatch/duty-$$corner.log; \
+	  echo "signoff sim $(CORNERS_CONFIG) start duty --corner $$corner $$setting --samples $(SAMPLES) $(CORNERS_VIEW) -j $(CORNERS_JOBS)"; \
+	  signoff sim $(CORNERS_CONFIG) start duty --corner $$corner $$setting --samples $(SAMPLES) $(CORNERS_VIEW) \
+	    --out $(CORNERS_WORK)/mismatch/$$corner -j $(CORNERS_JOBS) 2>&1 | tee $(CORNERS_WORK)/mismatch/$$corner.log; \
 	done
 	$(PYTHON) -m quietring.transitions census --row startup_mismatch:max --row duty_mismatch:centre \
 	  --corners $(call corners_commas,$(MISMATCH_CORNERS)) --samples $(SAMPLES) \

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it, working concrete
 cases by hand against the specification and the kit. A second reading of the plan and the
-specification added two cases (R2.1 and R2.2). Every finding below was fixed in the plan or the
+specification added two cases (R2.1 and R2.2), and a review of the landed schematic, with short
+decks of the reviewer's own at ss_cold, tt and ff_hot, found four places where a row passed on a figure
+that did not measure what it named (R3.1 to R3.4). Every finding below was fixed in the plan or the
 circuit, and no limit was eased. The last column names the test or run that covers the finding; a
 finding whose test comes with a later part says so.
 
@@ -41,15 +43,18 @@ Serious findings
        EN is low and for about 1.4 us after EN rises, so the kick is absorbed by the diode instead of
        the filter capacitor. Measurement testbenches start enabled from the operating point with
        ``.ic`` on one ring node.
-     - The startup testbench prints the frequency error 2 us after EN and the time to settle
-       within 1% (``settled_error_2us_pct``, ``settled_settle_1pct_us``): at most 0.003% and
-       0.58 us over the three corners. ``make sizing-isrc_enable`` prints the gate step.
+     - The startup testbench prints the frequency error 2 us after EN against a separate enabled
+       run, and the time to settle within 1% (``settled_error_2us_pct``,
+       ``settled_settle_1pct_us``); see R3.2 for how the first figures misled. ``make
+       sizing-isrc_enable`` prints the gate step.
    * - DR3
      - The layout fault cannot be caught in a configuration of kind models, which has no DRC, LVS
        or extraction.
      - serious
      - The drawn core gets its own configuration of kind analog (``signoff/core.toml``).
-     - Comes with the drawn core. Listed in ``signoff/pending``.
+     - The layout fault ``tests/faults/bank_unit_strap.patch`` (one bank unit's strap to its
+       switch left out of ``layout/core.py``), rebuilt by ``make layout`` and caught by lvs in
+       ``signoff/core.toml``.
    * - DR4
      - A stopped clock would crash the waveform measurement, or read as 100% swing if the window
        held the latch transition.
@@ -65,8 +70,8 @@ Serious findings
        above the 1.5 V rating.
      - serious
      - The off plate is held at VRING by a weak PMOS.
-     - The clock testbench prints ``off_switch_max_v`` at every corner: 1.15 V at most
-       (ss_cold), 0.90 V at ff_hot.
+     - Row ``off_switch_voltage`` of ``signoff/core.toml`` (at most 1.5 V), measured over the steady
+       cycles at code 0 on the extracted core at every corner by ``tb/core_span.sp``.
    * - DR6
      - A DC or slow C(V) counts an off bank unit as its whole MIM, so the model would read about
        18% low.
@@ -108,6 +113,52 @@ Serious findings
      - The startup testbench's second run ramps VDD and IREF from 0 in 1 us and raises EN 4 us
        later; its ``t_start_us`` is held by the ``startup`` row.
 
+   * - R3.1
+     - The tuning gain folds inside 0.3 to 0.9 V: at ss_cold, code 3, the frequency peaked near
+       0.33 V, and at ff_hot, code 5, the gain fell to -6.6 MHz/V above 0.84 V. The rows looked only
+       50 mV either side of 64 MHz and at the range's ends, so none saw it.
+     - serious
+     - The trim search sweeps 0.3 to 0.9 V in 30 mV steps at the chosen code and both neighbours,
+       and takes a code's fine range as its live window (one sign of gain, at least 10 MHz/V).
+       ``target_in_range`` is taken over the chosen code's window and ``coarse_step`` over the
+       windows of the two swept pairs. The windows met every row without widening, so the circuit
+       was left as it was.
+     - Rows ``target_in_range`` and ``coarse_step`` at every corner (tune testbench, extracted
+       core), and ``doc/tuning_gain.png``, the gain against VTUNE at the three corners.
+   * - R3.2
+     - The error 2 us after EN was taken against the last cycles of the same record, which still
+       carried the filter's leakage tail, so 0.37% at ss_cold and 0.58% at ff_hot read as 0.003%.
+     - serious
+     - The startup testbench opens with a separate enabled run at the same corner and setting, and
+       ``quietring.measure.settling`` needs that reference. The filter resistor went from 1.2 MOhm
+       to 600 kOhm, which halves both the leakage drop and the tail's time constant (about 20 us).
+     - Project row ``enable_error`` (at most 1%) on every enable edge of the startup testbench:
+       0.18% at most over the three corners (``signoff sim signoff/jinquietring.toml startup``,
+       extracted core).
+   * - R3.3
+     - A 30 ns EN-low pulse while running left the mirror gate 5.6 mV off, and the weak bypass
+       (0.52 V of drive at ss_cold) pulled it back slowly: -6.3% off 0.17 us after re-enable and
+       within 1% only after about 1.25 us.
+     - serious
+     - The bypass is 40 um (1.2 kOhm at ss_cold), so the diode's own 7.5 kOhm sets the time
+       constant; a dummy driven one stage after the bypass and a slow bypass release keep its
+       channel charge off the filter.
+     - EN-low pulses of 30 ns and 300 ns in the startup testbench, each edge held by
+       ``enable_error``: 0.17% at most after either pulse over the three corners (extracted
+       core). ``make transitions`` runs the same pulses at the 64 MHz setting.
+   * - R3.4
+     - The restorer's self-bias loop reached unity gain at the coupling's high-pass corner (46, 88
+       and 158 MHz at ss_cold, tt and ff_hot), so the first inverter's input at 64 MHz lay 1.8 to
+       7.9 dB below the coupling divider, and the phase-margin row could not see it.
+     - serious
+     - The feedback is a tee: 130 kOhm from the input to a 600 fF MIM to VSS, then 650 kOhm to the
+       inverter output. The input sees 130 kOhm at the signal, and the loop crosses over at 3.7,
+       5.2 and 8.1 MHz at ss_cold, tt and ff_hot with 67.0, 69.7 and 71.4 degrees of margin.
+     - Project row ``restorer_crossover`` (at most 12.8 MHz) beside ``restorer_stability`` at every
+       corner; ``tb/restorer_loop.sp`` fails when it finds no crossing. The restorer feedback fault
+       still latches the output (held at VDD, swing 0 at every corner) and is caught by
+       ``spec:function``.
+
 Minor findings
 --------------
 
@@ -122,8 +173,10 @@ Minor findings
      - ``.ic`` on one ring node, without uic.
      - clock and tune testbenches
    * - A code step dumps about VRING x C_bit onto all five nodes at once.
-     - Code-step runs (3 to 4 and 4 to 3) at ss_cold and ff_hot.
-     - Comes with the corners work. Listed in ``signoff/pending``.
+     - Code-step runs (3 to 4, 4 to 3, 0 to 7 and 7 to 0) at ss_cold and ff_hot at the 64 MHz
+       setting.
+     - ``make transitions`` (runt pulses, missing cycles, time to 1%), results in
+       ``doc/corners.rst``.
    * - Pushing at typical divided by a frequency at a supply that was not run.
      - Pushing is taken at the 64 MHz setting over 0.24 V.
      - tune testbench
