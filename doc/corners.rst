@@ -5,39 +5,17 @@ The rows of the specification are held in CI at tt, ss_cold and ff_hot. Three ma
 whole oscillator further, outside CI, and their results are recorded on this page: ``make
 crossings`` at the crossings of the supply, temperature and process ranges, ``make transitions``
 through code, enable and tuning events while running, and ``make mismatch`` under fixed-seed
-mismatch. Every figure here is a schematic simulation: the targets pass ``--schematic``, so every
-block runs as its transistor schematic even where a layout exists.
+mismatch. Every figure here comes from the extracted core: the drawn jqr_core (ring, varactors and
+bank), extracted with ``parasitics = "c"``, inside the schematics of the source, the restorer and
+the fixture's cells, which have no layout yet. Each run's last line names the blocks it ran as
+schematics.
 
 The targets share the configuration ``tb/corners/crossings.toml``. It includes the sign-off
 configuration, so it runs the same cells and testbenches, and adds the crossing corners
-(``tb/corners/crossings.limits.toml``), the transitions and duty testbenches and two mismatch rows
-that only print. It lies outside ``signoff/``, so CI never runs it. Every run uses at most
-``CORNERS_JOBS`` (2) ngspice processes, and each target writes its table to
-``build/work-crossings/TARGET/results.rst``.
-
-The tables below come from the circuit as it stood while the source, the restorer and the tuning
-window were being reworked, at fewer corners than the targets run, and are made again by the same
-targets once that work is in:
-
-.. list-table::
-   :header-rows: 1
-
-   * - target
-     - corners run
-     - corners of the target
-   * - crossings
-     - clock and restorer_loop at all eight crossings, startup and tune at ss_hot_low and
-       ff_cold_high
-     - all eight crossings
-   * - transitions
-     - ss_cold and ff_hot
-     - ss_cold and ff_hot
-   * - mismatch
-     - ss_cold, 20 samples
-     - ss_cold and ff_hot, 20 samples each
-
-The crossings ran before the filter bypass of the source was made firm and its filter resistor
-halved. The transitions and mismatch runs came after that change.
+(``tb/corners/crossings.limits.toml``), the transitions, start and duty testbenches and two
+mismatch rows that only print. It lies outside ``signoff/``, so CI never runs it. Each target
+writes its generated tables to ``build/work-crossings/TARGET/results.rst``; the tables below were
+copied from those files and rounded.
 
 Crossings
 ---------
@@ -94,19 +72,20 @@ res, cap and hbt corners, all three alike.
      - 27
      - typical
 
-``make crossings`` runs clock, startup and restorer_loop at every crossing in one command and then
-tune two corners at a time, each with one ngspice process (``JQR_JOBS=1``):
+``make crossings`` runs clock, startup and restorer_loop at every crossing in one command, then
+tune at every crossing in a second, four corners at a time with one ngspice process each
+(``JQR_JOBS=1``):
 
 .. code-block:: sh
 
-   signoff sim tb/corners/crossings.toml clock startup restorer_loop --corner CORNERS --samples 0 --schematic -j 2
-   JQR_JOBS=1 signoff sim tb/corners/crossings.toml tune --corner TWO_CORNERS --samples 0 --schematic -j 2
+   signoff sim tb/corners/crossings.toml clock startup restorer_loop \
+     --corner ss_cold_high,ss_hot_low,ff_hot_low,ff_cold_high,ff_wcs,ss_bcs,sf,fs --samples 0 -j 4
+   JQR_JOBS=1 signoff sim tb/corners/crossings.toml tune \
+     --corner ss_cold_high,ss_hot_low,ff_hot_low,ff_cold_high,ff_wcs,ss_bcs,sf,fs --samples 0 -j 4
 
-``CROSSINGS="..."`` on the make line narrows the corners.
-
-The clock and restorer_loop figures at all eight crossings come from that first command run
-without startup (``signoff sim tb/corners/crossings.toml clock restorer_loop --corner
-ss_cold_high,ss_hot_low,ff_hot_low,ff_cold_high,ff_wcs,ss_bcs,sf,fs --samples 0 -j 2``, schematic).
+``CROSSINGS="..."`` on the make line narrows the corners, and ``CORNERS_JOBS`` sets the number of
+runs at a time (``make crossings CORNERS_JOBS=4`` made the figures below). The first command gave,
+on the extracted core:
 
 .. list-table::
    :header-rows: 1
@@ -121,148 +100,140 @@ ss_cold_high,ss_hot_low,ff_hot_low,ff_cold_high,ff_wcs,ss_bcs,sf,fs --samples 0 
      - sf
      - fs
    * - frequency at code 4, 0.6 V (MHz)
-     - 59.03
-     - 57.79
-     - 64.77
-     - 66.10
-     - 60.89
-     - 63.25
-     - 61.52
-     - 62.02
+     - 57.00
+     - 55.97
+     - 63.74
+     - 64.88
+     - 60.31
+     - 60.86
+     - 60.11
+     - 60.21
    * - output swing (% of VDD)
-     - 101.3
-     - 101.2
+     - 101.4
+     - 101.6
      - 100.6
      - 100.8
      - 100.5
-     - 102.9
+     - 102.3
      - 101.0
-     - 101.0
+     - 101.1
    * - output duty (%)
+     - 50.86
+     - 50.92
+     - 51.00
+     - 50.98
      - 50.93
-     - 50.99
-     - 50.61
-     - 50.47
-     - 50.77
-     - 51.07
-     - 51.43
-     - 50.35
+     - 51.11
+     - 51.33
+     - 50.67
    * - supply power (mW)
-     - 0.291
-     - 0.234
-     - 0.255
-     - 0.337
-     - 0.356
+     - 0.293
+     - 0.235
+     - 0.259
+     - 0.345
+     - 0.366
      - 0.233
-     - 0.270
-     - 0.270
+     - 0.274
+     - 0.273
    * - VRING (V)
      - 0.605
      - 0.582
-     - 0.479
-     - 0.508
-     - 0.479
+     - 0.480
+     - 0.509
+     - 0.481
      - 0.604
-     - 0.539
+     - 0.540
      - 0.560
-   * - mirror VSD - VDSAT (mV)
-     - 94
-     - 66
-     - 37
-     - 61
-     - 72
+   * - mirror VSD - VDSAT, least over the last cycles (mV)
+     - 92
+     - 64
+     - 34
+     - 60
+     - 70
      - 56
-     - 68
-     - 65
-   * - cascode VSD - VDSAT (mV)
-     - 366
-     - 96
-     - 233
-     - 494
-     - 434
-     - 160
-     - 313
-     - 284
+     - 63
+     - 64
+   * - cascode VSD - VDSAT, least over the last cycles (mV)
+     - 360
+     - 89
+     - 227
+     - 491
+     - 430
+     - 158
+     - 294
+     - 280
    * - filter resistor leakage drop (mV)
+     - 0.20
+     - 0.22
+     - 0.59
      - 0.38
-     - 0.32
-     - 1.28
-     - 1.02
-     - 2.06
-     - 0.25
-     - 1.00
-     - 0.45
-   * - largest voltage across an off bank switch (V)
-     - 1.16
-     - 1.11
-     - 0.90
-     - 0.97
+     - 0.66
+     - 0.14
+     - 0.48
+     - 0.24
+   * - start-up from EN, worst of four enables (us)
+     - 0.271
+     - 0.179
+     - 0.129
+     - 0.191
+     - 0.244
+     - 0.130
+     - 0.194
+     - 0.165
+   * - largest frequency error 2 us after an enable edge (%)
+     - 0.18
+     - 0.11
+     - 0.17
+     - 0.08
+     - 0.52
+     - 0.15
+     - 0.29
+     - 0.05
+   * - longest time to settle within 1% after an enable edge (us)
+     - 0.83
      - 0.91
-     - 1.15
-     - 1.02
-     - 1.08
-   * - restorer loop phase margin (deg)
-     - 68.3
-     - 69.0
-     - 71.2
-     - 70.0
-     - 74.1
-     - 64.4
-     - 69.5
-     - 69.8
+     - 0.64
+     - 0.63
+     - 0.71
+     - 0.80
+     - 0.71
+     - 0.77
    * - restorer loop unity-gain frequency (MHz)
-     - 35.3
-     - 39.1
+     - 3.89
+     - 4.16
+     - 7.82
+     - 7.09
+     - 4.12
+     - 6.78
+     - 5.33
+     - 5.20
+   * - restorer loop phase margin (deg)
+     - 66.9
+     - 72.1
+     - 71.9
      - 67.2
-     - 58.5
-     - 39.5
-     - 52.7
-     - 47.1
-     - 46.4
+     - 73.2
+     - 65.2
+     - 69.0
+     - 69.9
 
-Startup and tune ran at two crossings (``make crossings CROSSINGS="ss_hot_low ff_cold_high"``,
-schematic). The start-up figures are the worst of the four enables of the startup testbench.
+The start-up figures are the worst of the startup testbench's four enable edges: after a long
+disable, after EN-low pulses of 30 ns and 300 ns while running, and 4 us after a 1 us supply ramp.
+Each error is taken against the steady frequency of a separate enabled run at the same corner.
+The largest voltage across an off bank switch is not printed by the clock testbench on the
+extracted core (``tool_nested_probe`` in ``signoff/pending``); ``signoff/core.toml`` holds it at
+the three sign-off corners.
 
-.. list-table::
-   :header-rows: 1
+Every row that this command prints was met at every crossing: swing 100.5% of VDD or more (ff_wcs),
+start-up 0.271 us or less (ss_cold_high), frequency error 2 us after an enable edge 0.52% or less
+(ff_wcs), supply power 0.366 mW or less (ff_wcs; the power row is stated at typical and only
+printed here), restorer loop crossover 7.82 MHz or lower (ff_hot_low) with 65.2 degrees of phase
+margin or more (ss_bcs). The error 2 us after EN is largest at ff_wcs, where fast, leaky gates meet
+the high rhigh corner: the filter resistor's leakage drop (0.66 mV) is the largest there, and it
+rebuilds through 600 kOhm and 34 pF (about 20 us) after the bypass lets go. The mirror's headroom is
+least at ff_hot_low (34 mV over VDSAT) and the cascode's at ss_hot_low (89 mV).
 
-   * - figure
-     - ss_hot_low
-     - ff_cold_high
-   * - start-up from EN (us)
-     - 0.076
-     - 0.113
-   * - largest frequency error 2 us after EN (%)
-     - 0.065
-     - 0.285
-   * - longest time to settle within 1% after EN (us)
-     - 0.86
-     - 0.57
-   * - code and VTUNE for 64 MHz
-     - 3, 0.585 V
-     - 5, 0.536 V
-   * - 64 MHz inside the live window (MHz)
-     - 6.30
-     - 6.98
-   * - fine-tuning gain at 64 MHz (MHz/V)
-     - 29.4
-     - 34.1
-   * - output duty at 64 MHz (%)
-     - 51.16
-     - 50.39
-   * - frequency pushing at 64 MHz (%/V)
-     - 1.09
-     - 2.42
-   * - largest code step over fine range (%)
-     - 60.2
-     - 40.0
-
-Every row of the specification was met at every crossing that ran. The power row is stated at
-typical and is only printed here. The filter resistor's leakage drop is largest at ff_wcs (2.06 mV,
-fast leaky gates with the high rhigh corner), more than at ff_hot, and still under the 3 mV that the
-source was sized for. The mirror's headroom is least at ff_hot_low (37 mV) and the restorer loop's
-phase margin at ss_bcs (64.4 degrees). The restorer loop crosses over at 35 to 67 MHz, near the
-signal, as it does at the three sign-off corners.
+TUNE_CROSSINGS
 
 Transitions
 -----------
