@@ -120,7 +120,8 @@ transitions: $(SETTING)
 	done
 	$(PYTHON) -m quietring.transitions events --corners $(call corners_commas,$(TRANSITION_CORNERS)) \
 	  $(CORNERS_WORK)/transitions/*.log > $(CORNERS_WORK)/transitions/results.rst
-	$(PYTHON) -m quietring.plot_transition $(CORNERS_WORK)/transitions doc/transition_worst.png
+	$(PYTHON) -m quietring.plot_transition $(CORNERS_WORK)/transitions doc/transition_worst.png \
+	  --view "$(if $(CORNERS_VIEW),schematic,extracted core)"
 	@echo "results in $(CORNERS_WORK)/transitions/results.rst"
 
 # start-up and duty under fixed-seed mismatch at each corner's nominal 64 MHz setting

@@ -278,19 +278,20 @@ cycles after EN rises, as in the startup testbench), and settling is counted fro
 of EN.
 
 ``make transitions`` first runs tune at ss_cold and ff_hot (``JQR_JOBS=1 signoff sim
-tb/corners/crossings.toml tune --corner ff_hot,ss_cold --samples 0 --schematic -j 2``) and keeps
-its output in ``build/work-crossings/setting.log`` until the circuit, the search or the
-configuration changes. It then runs the eight events at each corner with that setting:
+tb/corners/crossings.toml tune --corner ff_hot,ss_cold --samples 0 -j 2``) and keeps its output in
+``build/work-crossings/setting.log`` until the circuit, the search or the configuration changes.
+It then runs the eight events at each corner with that setting:
 
 .. code-block:: sh
 
-   signoff sim tb/corners/crossings.toml transitions --corner ss_cold --at code=3 --at vtune=0.6386 \
-     --at event=1,2,3,4,5,6,7,8 --samples 0 --schematic -j 2
-   signoff sim tb/corners/crossings.toml transitions --corner ff_hot --at code=5 --at vtune=0.5121 \
-     --at event=1,2,3,4,5,6,7,8 --samples 0 --schematic -j 2
+   signoff sim tb/corners/crossings.toml transitions --corner ss_cold --at code=2 --at vtune=0.7471 \
+     --at event=1,2,3,4,5,6,7,8 --samples 0 -j 2
+   signoff sim tb/corners/crossings.toml transitions --corner ff_hot --at code=5 --at vtune=0.4657 \
+     --at event=1,2,3,4,5,6,7,8 --samples 0 -j 2
 
-The setting was code 3 at 0.6386 V at ss_cold and code 5 at 0.5121 V at ff_hot. No event gave a
-runt pulse or a missing cycle after the point from which it is judged.
+The tune runs on the extracted core put 64 MHz at code 2 and 0.7471 V at ss_cold (63.997 MHz,
+4.55 MHz inside the live window of 0.39 to 0.90 V) and at code 5 and 0.4657 V at ff_hot (64.001 MHz,
+4.57 MHz inside 0.30 to 0.81 V). ``make transitions CORNERS_JOBS=2`` gave, on the extracted core:
 
 .. list-table::
    :header-rows: 1
@@ -299,53 +300,120 @@ runt pulse or a missing cycle after the point from which it is judged.
      - ss_cold settling (ns)
      - ff_hot settling (ns)
    * - code 3 to 4
-     - 17
+     - 20
      - 14
    * - code 4 to 3
-     - 19
+     - 18
      - 13
    * - code 0 to 7
-     - 16
-     - 12
+     - 20
+     - 14
    * - code 7 to 0
-     - 18
-     - 4
+     - 1
+     - 3
    * - EN low 30 ns
-     - 903
-     - 702
+     - 916
+     - 701
    * - EN low 300 ns
-     - 817
-     - 582
+     - 830
+     - 583
    * - VTUNE 0.3 to 0.9 V
-     - 383
-     - 256
+     - 377
+     - 249
    * - VTUNE 0.9 to 0.3 V
-     - 190
-     - 359
+     - 185
+     - 339
 
-A code step settles within one or two cycles at both corners, so the charge that the bank moves
-onto the ring nodes does not disturb VRING for long. A tuning step follows the 100 ns time
-constant of the fixture's VTUNE filter. After an EN pulse the first cycles from the start time run
-6 to 14% slow, and the frequency settles within 1% only 0.6 to 0.9 us after EN rises.
+No event gave a runt pulse or a missing cycle after the point from which it is judged, at either
+corner. A code step settles within one or two cycles, so the charge that the bank moves onto the
+ring nodes does not disturb VRING for long. A tuning step follows the 100 ns time constant of the
+fixture's VTUNE filter. After an EN pulse the first cycles from the start time run up to about 9% slow at
+ss_cold (the figure below) while the mirror gate recovers from its step, and the frequency settles within
+1% 0.58 to 0.92 us after EN rises; 2 us after EN it lies within 0.24% of the reference
+(``final_error_pct``).
 
-From the disable edge to the start time, OUT does the following at both corners. The EN edge
-ends the high pulse in flight after 2.8 ns (ss_cold) or 3.2 ns (ff_hot), and OUT falls 0.8 ns or
-0.4 ns after the edge and stays low, with no pulse, while EN is low. When EN rises, OUT goes high
-within 0.8 ns and stays high for 50 to 74 ns until the first ring edge reaches the restorer, then
-runs at full swing, and the start time falls 83 to 88 ns after the enable edge with one (ss_cold)
-or two (ff_hot) rising edges before it. Because EN is asynchronous, the pulse cut at the disable
-edge can be a runt of any width.
+From the disable edge to the start time, OUT does the following in the four EN-pulse runs (read
+from their records, ``build/work-crossings/transitions/*/spec/transitions/*event_[56]*/event.txt``).
+OUT was high at the disable edge in all four, and it fell 0.73 ns (ss_cold) or 0.32 ns (ff_hot)
+after the edge, so the high pulse in flight is cut short; because EN is asynchronous, that last
+pulse can be a runt of any width. OUT then stays below a tenth of VDD, with no rising edge, while
+EN is low (``pulses_while_disabled`` 0, ``out_low_after_disable_ns`` 0.80 and 0.38 ns). When EN
+rises, the restorer's output goes high 0.25 to 7.8 ns later and stays high 48 to 94 ns, until the
+first ring edge reaches the restorer; it then runs at full swing. The start time, the first of
+eight full-swing cycles at the steady period, falls 83.1 and 83.9 ns after the enable edge at
+ss_cold, with one rising edge before it, and 86.7 and 117.0 ns at ff_hot, with two.
 
 .. figure:: transition_worst.png
 
    The longest transition, EN low for 30 ns at ss_cold: OUT with EN offset above it, and the
    frequency error of every cycle against the reference from the start time on, with the 1% band
-   and the settling time marked (``make transitions``, schematic).
+   and the settling time marked (``make transitions``, extracted core; the plot step,
+   ``quietring.plot_transition``, was rerun on the same records to name the view in its title).
 
 Mismatch
 --------
 
-MISMATCH_RESULTS
+``make mismatch`` runs two short testbenches under 20 fixed-seed mismatch samples at each corner's
+64 MHz setting (the same ``setting.log`` as the transitions): ``start`` (``tb/corners/start.sp``,
+an enabled reference run, then EN rising after a long disable, recorded to 1.2 us) for the start-up
+time, and ``duty`` (``tb/corners/duty.sp``, 250 ns enabled from the operating point) for the output
+duty. The 2 us error after EN needs the full startup testbench, which the census does not run.
+
+.. code-block:: sh
+
+   signoff sim tb/corners/crossings.toml start duty --corner ss_cold --at code=2 --at vtune=0.7471 \
+     --samples 20 -j 2
+   signoff sim tb/corners/crossings.toml start duty --corner ff_hot --at code=5 --at vtune=0.4657 \
+     --samples 20 -j 2
+
+``make mismatch CORNERS_JOBS=2`` gave, on the extracted core (the worst value is the largest start
+time, and the duty furthest from 50%):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - corner
+     - samples
+     - mean
+     - sigma
+     - worst
+     - limit
+   * - start-up from EN (us)
+     - ss_cold
+     - 20
+     - 0.236
+     - 0.0081
+     - 0.248
+     - at most 2
+   * - start-up from EN (us)
+     - ff_hot
+     - 20
+     - 0.134
+     - 0.0046
+     - 0.141
+     - at most 2
+   * - output duty (%)
+     - ss_cold
+     - 20
+     - 51.58
+     - 0.11
+     - 51.82
+     - 45 to 55
+   * - output duty (%)
+     - ff_hot
+     - 20
+     - 50.85
+     - 0.15
+     - 51.11
+     - 45 to 55
+
+Every sample met the start-up and duty limits. The frequency of the enabled runs spread from 63.48
+to 64.39 MHz at ss_cold (sigma 0.27 MHz) and from 63.61 to 64.29 MHz at ff_hot (sigma 0.20 MHz), at
+a fixed setting. The census step of that run stopped with an error on its first pass, because it
+read the corner together with the setting (``ss_cold code=2.0 vtune=0.7471``) and so found no
+sample at ``ss_cold`` (``doc/failures.rst``); the table above is the census of the same runs after
+the fix, by the target's own command.
 
 Run time
 --------

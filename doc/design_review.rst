@@ -199,6 +199,7 @@ Minor findings
      - Noise budget corrected.
      - Comes with the model.
    * - A 30 pF MIM filter takes about 20,000 um2.
-     - The filter is 34 pF of cap_cmim (about 22,500 um2) with 1.2 MOhm of rhigh, since a
-       thick-oxide capacitor sits in depletion at this bias.
+     - The filter is 34 pF of cap_cmim (about 22,500 um2), since a thick-oxide capacitor sits in
+       depletion at this bias, with 600 kOhm of rhigh (1.2 MOhm in the plan, halved for the
+       leakage tail of R3.2).
      - No check yet. The area is counted when the source is drawn.

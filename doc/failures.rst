@@ -165,3 +165,10 @@ Restorer wake-up pulse taken as a clock cycle
    EN releases it and stays high about 60 ns until the ring reaches it, and that full-swing pulse
    counted as the first cycle. A full-swing cycle must now also have a period within 20% of the
    final one. The same run then gave 84 ns at tt.
+
+Mismatch census without its samples
+   The first ``make mismatch`` at both corners ran all its samples, then its census step stopped:
+   ``startup_mismatch at ss_cold has 0 samples, not 20``. The runs at a 64 MHz setting name their
+   place ``ss_cold code=2.0 vtune=0.7471 sample 1``, and the census took the whole text before
+   ``sample`` as the corner. It now takes the first word, and ``tests/test_transitions.py`` holds a
+   case with the setting in the name.

@@ -48,7 +48,7 @@ def worst_run(folder):
     return max(runs, key=lambda run: run[0])
 
 
-def plot(run, figures, supply, output):
+def plot(run, figures, supply, output, view):
     columns = read_wrdata(run / "event.txt")
     reference_columns = read_wrdata(run / "reference.txt")
     reference = clock(reference_columns["time"], reference_columns["v(out)"], supply).frequency
@@ -94,7 +94,7 @@ def plot(run, figures, supply, output):
     error.set_xlabel("time from the event (ns)")
 
     corner = run.name.split("_code_")[0]
-    figure.suptitle(f"{event_label(figures)} at {corner}, schematic", fontsize=9)
+    figure.suptitle(f"{event_label(figures)} at {corner}, {view}", fontsize=9)
     figure.text(0.01, 0.005, "make transitions (quietring/plot_transition.py)", fontsize=6,
                 color="gray")
     figure.tight_layout()
@@ -106,6 +106,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Plot the worst recorded transition.")
     parser.add_argument("folder", help="folder of make transitions")
     parser.add_argument("output")
+    parser.add_argument("--view", required=True, help="the view the runs simulated, for the title")
     arguments = parser.parse_args(argv)
     try:
         _, run, figures = worst_run(arguments.folder)
@@ -117,7 +118,7 @@ def main(argv=None):
                 break
         if supply is None:
             raise WaveformError(f"{run}: no supply in run.sp")
-        plot(run, figures, supply, arguments.output)
+        plot(run, figures, supply, arguments.output, arguments.view)
     except WaveformError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

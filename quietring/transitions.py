@@ -424,8 +424,9 @@ def census(path, rows):
             for record in csv.DictReader(handle):
                 where = record["where"]
                 if record["row"] in rows and " sample " in where:
-                    corner, number = where.split(" sample ")
-                    key = (record["row"], corner)
+                    place, number = where.split(" sample ")
+                    # the corner, without the --at parameters that follow it
+                    key = (record["row"], place.split()[0])
                     samples.setdefault(key, {}).setdefault(int(number), []).append(float(record["value"]))
     except (OSError, KeyError, ValueError) as error:
         raise WaveformError(f"{path}: unreadable values ({error})") from error

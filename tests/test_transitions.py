@@ -416,3 +416,13 @@ def test_census_gives_mean_sigma_and_worst(tmp_path):
     assert "- 50\n" in duty and "- 52.5\n" in duty
     with pytest.raises(WaveformError):
         transitions.census_table([values], rows, ["ss_cold"], 20)
+
+
+def test_census_reads_the_corner_before_its_parameters(tmp_path):
+    values = tmp_path / "values.csv"
+    lines = ["row,where,value,unit,netlist"]
+    for number, value in enumerate([0.22, 0.24], start=1):
+        lines.append(f"startup_mismatch,ss_cold code=2.0 vtune=0.7471 sample {number},{value},us,schematic")
+    values.write_text("\n".join(lines) + "\n")
+    text = transitions.census_table([values], {"startup_mismatch": "max"}, ["ss_cold"], 2)
+    assert "- 0.23\n" in text and "- 0.24\n" in text
