@@ -34,16 +34,22 @@ xmirror drain vgate VDD VDD sg13_lv_pmos w=360u l=1.5u ng=80     ; 20 units of x
 xcascode VRING vcasc drain VDD sg13_lv_pmos w=400u l=0.5u ng=100 ; 20 units of xcasref, vdsat 0.13 V leaves headroom
 
 * enable
-xpass IREF EN vcasc VSS sg13_lv_nmos w=1u l=0.13u                ; connects cascode gate while enabled
-xcutoff vcasc EN VDD VDD sg13_lv_pmos w=1u l=0.13u              ; cuts the cascode off while disabled
+* the pass gate and the cutoff take the enable restored to this block's VDD. With EN from a 1.08 V
+* driver and VDD at 1.32 V (ff, 85 C), the cutoff's gate sat 0.24 V under its source and the pass
+* gate's 0.34 V over the bias it passes; the cutoff's leakage won and the cascode gate rose to 1.09 V
+xpass IREF eni vcasc VSS sg13_lv_nmos w=1u l=0.13u               ; connects cascode gate while enabled
+xcutoff vcasc eni VDD VDD sg13_lv_pmos w=1u l=0.13u             ; cuts the cascode off while disabled
 xclamp VRING enb VSS VSS sg13_lv_nmos w=2u l=0.13u               ; holds the ring supply low while disabled
 xinvp enb EN VDD VDD sg13_lv_pmos w=1u l=0.13u                   ; minimum inverter
 xinvn enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u                 ; minimum inverter
+xinv2p eni enb VDD VDD sg13_lv_pmos w=1u l=0.13u                 ; minimum inverter, full-swing enable at VDD
+xinv2n eni enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u               ; minimum inverter
 
 * wire load estimates
 cwire_vgate vgate VSS 50f
 cwire_drain drain VSS 50f
 cwire_vcasc vcasc VSS 30f
+cwire_eni eni VSS 2f
 cwire_vdiode vdiode VSS 20f
 cwire_hold hold VSS 10f
 cwire_holdb holdb VSS 5f
