@@ -34,8 +34,8 @@ Enable taken at the driver's level
    At the ff_hot_low crossing (ff, 85 C, 1.08 V) the trim search stopped at its pushing run: with
    the source at 1.32 V and EN still from the fixture's 1.08 V driver, the output held no steady
    clock (``make crossings``, extracted core). The cascode's pass gate and cutoff took EN straight
-   from the pin. The cutoff's gate sat 0.24 V under its source and leaked more than the pass gate,
-   0.34 V over the bias it passes, could return, so the cascode gate rose from 0.73 V to 1.09 V,
+   from the pin. The cutoff's gate sat 0.24 V under its source, and its leakage outran what the pass
+   gate, 0.34 V over the bias it passes, could carry back, so the cascode gate rose from 0.73 V to 1.09 V,
    VRING fell from 0.48 V to 0.29 V and the restorer lost the ring. Both now take the enable
    restored to the block's VDD by a second minimum inverter. A rerun of that record with the change
    gave VRING 0.47 to 0.49 V and a full-swing clock. Either change alone was enough (VRING 0.47 V
