@@ -177,6 +177,11 @@ Minor findings
        setting.
      - ``make transitions`` (runt pulses, missing cycles, time to 1%), results in
        ``doc/corners.rst``.
+   * - With EN from a 1.08 V driver and the source at 1.32 V (ff, 85 C), the cascode's cutoff
+       leaked its gate up to 1.09 V and the ring starved (found by ``make crossings`` at
+       ff_hot_low).
+     - The pass gate and the cutoff take the enable restored to the source's VDD.
+     - The trim search's pushing run at every crossing (``make crossings``, ``doc/corners.rst``).
    * - Pushing at typical divided by a frequency at a supply that was not run.
      - Pushing is taken at the 64 MHz setting over 0.24 V.
      - tune testbench
