@@ -109,13 +109,13 @@ on the extracted core:
      - 60.11
      - 60.21
    * - output swing (% of VDD)
-     - 101.4
+     - 101.3
      - 101.6
      - 100.6
      - 100.8
-     - 100.5
-     - 102.3
-     - 101.0
+     - 100.4
+     - 102.2
+     - 100.9
      - 101.1
    * - output duty (%)
      - 50.86
@@ -125,7 +125,7 @@ on the extracted core:
      - 50.93
      - 51.11
      - 51.33
-     - 50.67
+     - 50.68
    * - supply power (mW)
      - 0.293
      - 0.235
@@ -177,7 +177,7 @@ on the extracted core:
      - 0.129
      - 0.191
      - 0.244
-     - 0.130
+     - 0.131
      - 0.194
      - 0.165
    * - largest frequency error 2 us after an enable edge (%)
@@ -191,7 +191,7 @@ on the extracted core:
      - 0.05
    * - longest time to settle within 1% after an enable edge (us)
      - 0.83
-     - 0.91
+     - 0.89
      - 0.64
      - 0.63
      - 0.71
@@ -224,7 +224,7 @@ The largest voltage across an off bank switch is not printed by the clock testbe
 extracted core (``tool_nested_probe`` in ``signoff/pending``); ``signoff/core.toml`` holds it at
 the three sign-off corners.
 
-Every row that this command prints was met at every crossing: swing 100.5% of VDD or more (ff_wcs),
+Every row that this command prints was met at every crossing: swing 100.4% of VDD or more (ff_wcs),
 start-up 0.271 us or less (ss_cold_high), frequency error 2 us after an enable edge 0.52% or less
 (ff_wcs), supply power 0.366 mW or less (ff_wcs; the power row is stated at typical and only
 printed here), restorer loop crossover 7.82 MHz or lower (ff_hot_low) with 65.2 degrees of phase
