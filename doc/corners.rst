@@ -334,14 +334,14 @@ ss_cold (the figure below) while the mirror gate recovers from its step, and the
 
 From the disable edge to the start time, OUT does the following in the four EN-pulse runs (read
 from their records, ``build/work-crossings/transitions/*/spec/transitions/*event_[56]*/event.txt``).
-OUT was high at the disable edge in all four, and it fell 0.73 ns (ss_cold) or 0.32 ns (ff_hot)
+OUT was high at the disable edge in all four, and it fell 0.71 ns (ss_cold) or 0.32 ns (ff_hot)
 after the edge, so the high pulse in flight is cut short; because EN is asynchronous, that last
 pulse can be a runt of any width. OUT then stays below a tenth of VDD, with no rising edge, while
-EN is low (``pulses_while_disabled`` 0, ``out_low_after_disable_ns`` 0.80 and 0.38 ns). When EN
+EN is low (``pulses_while_disabled`` 0, ``out_low_after_disable_ns`` 0.81 and 0.38 ns). When EN
 rises, the restorer's output goes high 0.25 to 7.8 ns later and stays high 48 to 94 ns, until the
 first ring edge reaches the restorer; it then runs at full swing. The start time, the first of
-eight full-swing cycles at the steady period, falls 83.1 and 83.9 ns after the enable edge at
-ss_cold, with one rising edge before it, and 86.7 and 117.0 ns at ff_hot, with two.
+eight full-swing cycles at the steady period, falls 83.1 and 84.0 ns after the enable edge at
+ss_cold, with one rising edge before it, and 86.7 and 117.1 ns at ff_hot, with two.
 
 .. figure:: transition_worst.png
 
