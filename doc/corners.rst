@@ -347,8 +347,7 @@ ss_cold, with one rising edge before it, and 86.7 and 117.1 ns at ff_hot, with t
 
    The longest transition, EN low for 30 ns at ss_cold: OUT with EN offset above it, and the
    frequency error of every cycle against the reference from the start time on, with the 1% band
-   and the settling time marked (``make transitions``, extracted core; the plot step,
-   ``quietring.plot_transition``, was rerun on the same records to name the view in its title).
+   and the settling time marked (``make transitions``, extracted core).
 
 Mismatch
 --------
