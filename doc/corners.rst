@@ -381,38 +381,39 @@ time, and the duty furthest from 50%):
    * - start-up from EN (us)
      - ss_cold
      - 20
-     - 0.236
-     - 0.0081
-     - 0.248
+     - 0.237
+     - 0.0058
+     - 0.247
      - at most 2
    * - start-up from EN (us)
      - ff_hot
      - 20
      - 0.134
-     - 0.0046
-     - 0.141
+     - 0.0049
+     - 0.142
      - at most 2
    * - output duty (%)
      - ss_cold
      - 20
-     - 51.58
-     - 0.11
-     - 51.82
+     - 51.57
+     - 0.094
+     - 51.76
      - 45 to 55
    * - output duty (%)
      - ff_hot
      - 20
      - 50.85
-     - 0.15
-     - 51.11
+     - 0.14
+     - 51.09
      - 45 to 55
 
-Every sample met the start-up and duty limits. The frequency of the enabled runs spread from 63.48
-to 64.39 MHz at ss_cold (sigma 0.27 MHz) and from 63.61 to 64.29 MHz at ff_hot (sigma 0.20 MHz), at
-a fixed setting. The census step of that run stopped with an error on its first pass, because it
+Every sample met the start-up and duty limits. The frequency of the enabled runs spread from 63.53
+to 64.41 MHz at ss_cold (sigma 0.25 MHz) and from 63.66 to 64.29 MHz at ff_hot (sigma 0.18 MHz), at
+a fixed setting. An earlier pass of this target, on the source before its enable change
+(``doc/failures.rst``), ran all its samples but its census step stopped with an error, because it
 read the corner together with the setting (``ss_cold code=2.0 vtune=0.7471``) and so found no
-sample at ``ss_cold`` (``doc/failures.rst``); the table above is the census of the same runs after
-the fix, by the target's own command.
+sample at ``ss_cold``; the census now takes the first word, and the table above is the target's
+own output after that fix.
 
 Run time
 --------
