@@ -233,7 +233,91 @@ the high rhigh corner: the filter resistor's leakage drop (0.66 mV) is the large
 rebuilds through 600 kOhm and 34 pF (about 20 us) after the bypass lets go. The mirror's headroom is
 least at ff_hot_low (34 mV over VDSAT) and the cascode's at ss_hot_low (89 mV).
 
-TUNE_CROSSINGS
+The second command, the trim search at every crossing, gave on the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss_cold_high
+     - ss_hot_low
+     - ff_hot_low
+     - ff_cold_high
+     - ff_wcs
+     - ss_bcs
+     - sf
+     - fs
+   * - code and VTUNE for 64 MHz
+     - 2, 0.754 V
+     - 2, 0.706 V
+     - 4, 0.591 V
+     - 4, 0.625 V
+     - 4, 0.473 V
+     - 3, 0.662 V
+     - 3, 0.635 V
+     - 3, 0.642 V
+   * - 64 MHz inside the live window (MHz)
+     - 4.33
+     - 5.15
+     - 4.81
+     - 6.41
+     - 4.85
+     - 6.85
+     - 6.88
+     - 6.88
+   * - live window of the chosen code (V)
+     - 0.39 to 0.90
+     - 0.33 to 0.90
+     - 0.30 to 0.81
+     - 0.30 to 0.87
+     - 0.30 to 0.81
+     - 0.39 to 0.90
+     - 0.30 to 0.90
+     - 0.33 to 0.90
+   * - fine-tuning gain at 64 MHz (MHz/V)
+     - 32.0
+     - 29.8
+     - 31.0
+     - 33.6
+     - 30.2
+     - 31.7
+     - 32.4
+     - 31.0
+   * - output duty at 64 MHz (%)
+     - 51.15
+     - 51.01
+     - 50.94
+     - 50.84
+     - 51.13
+     - 51.31
+     - 51.03
+     - 51.04
+   * - frequency pushing at 64 MHz (%/V)
+     - 1.72
+     - 1.63
+     - 2.04
+     - 2.10
+     - 2.27
+     - 1.77
+     - 1.92
+     - 1.73
+   * - largest code step over the fine ranges (%)
+     - 66.0
+     - 62.5
+     - 42.4
+     - 39.6
+     - 52.3
+     - 54.1
+     - 47.4
+     - 52.4
+
+Every tune row was met at every crossing: 64 MHz 4.33 MHz or more inside the chosen code's live
+window (ss_cold_high), fine gain 29.8 to 33.6 MHz/V, duty 50.84 to 51.31%, pushing 2.27 %/V or less
+(ff_wcs) and the largest code step 66.0% of the fine ranges or less (ss_cold_high), against 70%.
+A first run of this command, on the source before its enable change, stopped at ff_hot_low: its
+pushing run, with the source at 1.32 V and EN still at the fixture's 1.08 V, held no steady clock
+(``doc/failures.rst``, "Enable taken at the driver's level"). Every figure on this page comes from
+the runs after that change.
 
 Transitions
 -----------
@@ -418,8 +502,10 @@ own output after that fix.
 Run time
 --------
 
-CPU time is user plus system time of the whole make command, ngspice included, on this machine with
-two ngspice processes at a time.
+The three targets ran side by side on this machine's 8 cores: ``make crossings CORNERS_JOBS=4``
+beside the setting's tune (two ngspice), then beside ``make transitions CORNERS_JOBS=2`` and ``make
+mismatch CORNERS_JOBS=2``. CPU time is user plus system time of the whole make command, ngspice
+included, from ``time``.
 
 .. list-table::
    :header-rows: 1
@@ -427,19 +513,15 @@ two ngspice processes at a time.
    * - run
      - wall time
      - CPU time
-   * - clock and restorer_loop at eight crossings (one ``signoff sim``)
-     - 1 min 18 s
-     - 2 min 19 s
-   * - ``make crossings CROSSINGS="ss_hot_low ff_cold_high"``
-     - 18 min 24 s
-     - 33 min 44 s
-   * - ``make transitions``, with tune at two corners for the setting
-     - 25 min 55 s
-     - 48 min 15 s
-   * - ``make mismatch MISMATCH_CORNERS=ss_cold``
-     - MISMATCH_WALL
-     - MISMATCH_CPU
-
-At these rates a whole ``make crossings`` at eight corners takes about 2.5 h of CPU (one startup run
-takes about 6 min and one tune corner about 13 min), and ``make mismatch`` at both corners about
-4.5 h, most of it the startup testbench's five transients in each of the 42 runs.
+   * - ``make crossings CORNERS_JOBS=4`` (benches 17 min 47 s, then tune)
+     - 54 min 43 s
+     - 208 min 41 s
+   * - the 64 MHz setting (tune at ss_cold and ff_hot, ``build/work-crossings/setting.log``)
+     - 16 min 23 s
+     - 31 min 54 s
+   * - ``make transitions CORNERS_JOBS=2``, after the setting
+     - 18 min 28 s
+     - 34 min 57 s
+   * - ``make mismatch CORNERS_JOBS=2``, after the setting
+     - 28 min 23 s
+     - 56 min 22 s

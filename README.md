@@ -6,8 +6,9 @@ inverters run at full bias from a floating supply, VRING, which a cascoded PMOS 
 stay high and the frequency follows the source current rather than the supply. Frequency is tuned
 by load capacitance only: an inversion-mode varactor (sg13_lv_pmos with source, drain and n-well on
 VTUNE, gate on the ring node) on every node for the fine range, and a 3-bit binary cap_cmim bank
-switched by nMOS for the coarse range. An AC-coupled inverter, self-biased through rhigh, restores
-a ring node to a full-swing clock. The main figure is phase noise at 1 MHz offset.
+switched by nMOS for the coarse range. An AC-coupled inverter, self-biased through a tee of rhigh
+and a MIM, restores a ring node to a full-swing clock. The main figure is phase noise at 1 MHz
+offset.
 
 ```
  IREF (10 uA sink) --+
@@ -15,7 +16,7 @@ a ring node to a full-swing clock. The main figure is phase noise at 1 MHz offse
                           1:20 cascoded PMOS mirror,            |
                           RC-filtered mirror gate               v
                                                   +-------------------------------+
- VTUNE (0.3 to 0.9 V) --------------------------->| jqr_core                      |
+ VTUNE (0.3 to 0.9 V) --------------------------->| jqr_core (drawn)              |
  CODE2 CODE1 CODE0 ------------------------------>|  jqr_ring: 5 inverters N1..N5 |
                                                   |   with a varactor per node    |
                                                   |  jqr_bank: 3-bit MIM bank on  |
@@ -24,63 +25,35 @@ a ring node to a full-swing clock. The main figure is phase noise at 1 MHz offse
                                                                  | TAP (N1)
  EN --------------------------------------------------------> jqr_restorer
                                                    AC coupling, inverter self-biased
-                                                   through rhigh, buffer chain
+                                                   through an rhigh-MIM tee, buffer chain
                                                                  |
                                                                 OUT --> 4 x sg13g2_inv_1
 ```
 
 ## Results
 
-Figures from `signoff run signoff/jinquietring.toml` (schematic view, every block as transistors
-with estimated wire loads). The worst corner is given; the datasheet's extracted and model figures
-come with the drawn core and the model.
-
-| figure | limit | result | worst at | view |
-|---|---|---|---|---|
-| output swing at code 4, 0.6 V | at least 90% of VDD | 100.4% | ff_hot | schematic |
-| 64 MHz inside a code's fine range | margin at least 0 | 5.64 MHz | ff_hot | schematic |
-| fine-tuning gain at 64 MHz | 10 to 40 MHz/V | 31.8 to 33.1 MHz/V | tt | schematic |
-| frequency pushing at 64 MHz | at most 10 %/V | 1.54 %/V | tt | schematic |
-| start-up from EN | at most 2 us | 0.097 us | ss_cold | schematic |
-| output duty at 64 MHz | 45 to 55% | 51.6% | ss_cold | schematic |
-| supply power | at most 0.7 mW (tt) | 0.270 mW | tt | schematic |
-| restorer loop phase margin | at least 60 deg | 65.8 deg | ss_cold | schematic |
-| largest code step over fine range | at most 70% | 63.7% | ss_cold | schematic |
-| frequency sigma under mismatch (stretch) | at most 2% | 0.40% | tt, 20 samples | schematic |
-| phase noise at 1 MHz | at most -105 dBc/Hz | not built | | model |
-| phase noise at 1 MHz, typical (stretch) | at most -112 dBc/Hz | not built | | model |
-| model against extracted frequency | within 3% | not built | | model |
-
-The same run prints, beside the rows:
-
-| figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| frequency at code 4, 0.6 V (MHz) | 61.63 | 58.49 | 64.62 |
-| VRING (V) | 0.548 | 0.604 | 0.480 |
-| code and VTUNE for 64 MHz | 3, 0.692 V | 3, 0.620 V | 5, 0.487 V |
-| mirror VSD - VDSAT (mV) | 64 | 90 | 38 |
-| cascode VSD - VDSAT (mV) | 291 | 127 | 471 |
-| filter resistor leakage drop (mV) | 0.69 | 0.40 | 1.26 |
-| largest voltage across an off bank switch (V) | 1.04 | 1.15 | 0.90 |
-| frequency error 2 us after EN, settled supply (%) | 0.0005 | 0.003 | 0.002 |
-| time to settle within 1% after EN, settled supply (us) | 0.58 | 0.11 | 0.39 |
-| time to settle within 1% after EN, after the supply ramp (us) | 0.58 | 0.71 | 0.39 |
-
-The figures of the two budgets that were missed (source current noise and the coarse span at
-ff_hot) are in `doc/failures.rst`.
+@@RESULTS@@
 
 ## Use
 
 | command | what it does |
 |---|---|
 | `make run` | simulates the whole oscillator at typical (clock, startup and the trim search) and prints its figures |
-| `make test` | the measurement tests (pytest), then `signoff run` on every configuration in `signoff/` |
+| `make test` | the README's test command: builds the generated bank netlist and the drawn core, measures the core's latch-up and wide-metal rules, runs pytest, prints `signoff/pending`, then `signoff run` on every configuration in `signoff/` |
+| `make layout` | the kit's PCells through KLayout's Python (`$PYTHON_EXE`), then the core drawing, into `build/layout/` |
+| `make rules` | `layout/rules.py` on the drawn core: every part of an N+ area outside a well within 20 um of a substrate tie, and the spacing beside wide lines |
+| `make crossings` | clock, startup, restorer_loop and tune at the eight crossings of the ranges (`doc/corners.rst`) |
+| `make transitions` | code, EN and VTUNE events while running at the 64 MHz setting at ss_cold and ff_hot (`doc/corners.rst`) |
+| `make mismatch` | start-up and duty under 20 fixed-seed mismatch samples at ss_cold and ff_hot (`doc/corners.rst`) |
 | `make sizing CORNER=tt` | reruns the gm/ID, delay and check decks of `tb/sizing/` at a corner (tt, ss_cold, ff_hot, ss_hot, ff_low_hot) |
 
 The project needs `signoff`, the sign-off command installed on the machine, besides ngspice 45,
-Python 3.11 with the packages in `requirements.txt`, and the IHP SG13G2 kit under `$PDK_ROOT`.
+Python 3.11 with the packages in `requirements.txt`, KLayout's Python module under `$PYTHON_EXE`,
+and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs what it can and calls `make test`.
 `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failure stands in `signoff/pending`, which `make test` prints before the runs.
+
+@@CITIME@@
 
 ## Ports
 
@@ -99,18 +72,53 @@ source is bypassed, so the filter capacitor settles through the reference diode;
 bypass is delayed about 1.4 us past the enable edge so that the diode absorbs the mirror's charge
 kick. With EN low, VRING is clamped to VSS, OUT is held low and the supply draws IREF plus leakage.
 
+After EN rises the frequency carries a slow tail. While EN is low the bypass shorts the filter
+resistor, so the resistor's gate-leakage drop is gone; after the bypass lets go the drop rebuilds
+through 600 kOhm and 34 pF, a time constant of about 20 us. The startup testbench measures what is
+left of it 2 us after each enable edge against a separate enabled run at the same corner: at most
+0.18% at tt, ss_cold and ff_hot (`signoff sim signoff/jinquietring.toml startup`, extracted core)
+and 0.52% at the worst crossing, ff_wcs (`make crossings`, `doc/corners.rst`), against the 1% of
+the `enable_error` row.
+
+From the disable edge to the start (`make transitions` at ss_cold and ff_hot, extracted core): a
+high OUT pulse in flight at the disable edge is cut short 0.3 to 0.7 ns after it, so with an
+asynchronous EN the last pulse before disable can be a runt of any width. OUT then stays low,
+with no edge, while EN is low. When EN rises, OUT goes high within 8 ns and stays high for 48 to
+94 ns, until the first ring edge reaches the restorer; from then on it runs at full swing, and
+the start, the first of eight full-swing cycles at the steady period, falls 83 to 117 ns after the
+enable edge, with one or two rising edges before it. The first cycles run up to about 9% slow
+while the mirror gate recovers, and the frequency is within 1% 0.58 to 0.92 us after EN rises.
+
 ## Blocks
 
 | cell | file | contents |
 |---|---|---|
 | jqr_vco | `ip/vco.sp` | top level, wires the leaves |
-| jqr_isrc | `ip/isrc.sp` | reference diode with a self-biased cascode, 1.2 MOhm and 34 pF gate filter with its bypass, 1:20 cascoded mirror, enable and VRING clamp |
-| jqr_core | `ip/core.sp` | jqr_ring (`ip/ring.sp`) and jqr_bank (`ip/bank.sp`) |
-| jqr_restorer | `ip/restorer.sp` | 37.5 fF coupling MIM, first inverter with header and footer, 520 kOhm rhigh feedback, two-inverter buffer |
+| jqr_isrc | `ip/isrc.sp` | reference diode with a self-biased cascode, 600 kOhm and 34 pF gate filter with its bypass, 1:20 cascoded mirror, enable and VRING clamp |
+| jqr_core | `ip/core.sp`, drawn by `layout/core.py` | jqr_ring (`ip/ring.sp`) and jqr_bank (`ip/bank.sp`, generated by `ip/bank.py`) |
+| jqr_restorer | `ip/restorer.sp` | 37.5 fF coupling MIM, first inverter with header and footer, feedback tee (130 kOhm rhigh, 600 fF MIM to VSS, 650 kOhm rhigh), two-inverter buffer |
 
 Each device carries the reason for its size beside it. The sizes come from the decks in
-`tb/sizing/`, which `make sizing` reruns. Internal nets carry estimated wire loads, labelled as
-estimates in the netlists.
+`tb/sizing/`, which `make sizing` reruns. `ip/bank.sp` is generated by `ip/bank.py`, which holds
+the bank's sizes; `make netlists` rebuilds it and signoff compares the rebuilt copy with the
+committed one. The source and the restorer are not drawn yet, so their internal nets carry
+estimated wire loads, labelled as estimates in the netlists. The core carries none: the sign-off
+simulates its extracted netlist.
+
+## Layout
+
+![The drawn core](doc/core_layout.png)
+
+`layout/pcells.py` writes the kit's own PCells (pmos, nmos, cmim, ntap1, ptap1, via_stack) with
+KLayout's Python, and `layout/core.py` (gdstk) places them and draws the wiring, wells, taps and
+port labels (VRING, VTUNE, CODE2, CODE1, CODE0, TAP, VSS) into `build/layout/jqr_core.gds`. One
+tile holds a stage, its varactor and its bank group; it is placed five times in the same
+orientation, the ring wires run the same length from tile to tile, the wrap from N5 to N1 included,
+and the bank units form one regular array of identical units. The core measures
+72.35 um by 140.50 um, 10,165 um2 (the bounding box that `make layout` prints). `signoff/core.toml` runs the kit's KLayout DRC and netgen LVS on it, extracts it with
+wiring capacitance (`parasitics = "c"`), and holds the coarse span and the off-switch voltage on
+the extracted core alone; `signoff/jinquietring.toml` simulates that extracted core inside the
+schematics of the source and the restorer in every full-oscillator testbench.
 
 ## Testbenches
 
@@ -123,28 +131,32 @@ operating point, with one ring node held at 0 V for the operating point only.
 
 | testbench | kind | figures |
 |---|---|---|
-| clock | deck `tb/clock.sp`, post `quietring.post` | f_mhz, swing_pct, power_mw at code 4 and 0.6 V; beside them VRING, the source's VSD - VDSAT margins, the filter's leakage drop and the largest voltage across an off bank switch |
-| startup | deck `tb/startup.sp`, post `quietring.post` | t_start_us from EN to the first of eight full-swing cycles, the frequency error 2 us after EN and the time to settle within 1%, once with the supply settled and once with EN 4 us after a 1 us supply ramp |
-| restorer_loop | deck `tb/restorer_loop.sp` | phase margin of the restorer's self-bias loop, broken at the feedback resistor |
-| tune | command `quietring.tune` | trim search: every code at 0.3 and 0.9 V, the code holding 64 MHz with the most margin, VTUNE for 64 MHz, then gain, duty and pushing there, and the largest code step as a share of the fine range |
+| clock | deck `tb/clock.sp`, post `quietring.post` | f_mhz, swing_pct, out_duty_pct, power_mw at code 4 and 0.6 V; beside them VRING, the source's VSD - VDSAT margins (least over the last cycles) and the filter's leakage drop |
+| startup | deck `tb/startup.sp`, post `quietring.post` | an enabled reference run, then four enable edges: after a long disable, after EN-low pulses of 30 ns and 300 ns while running, and 4 us after a 1 us supply ramp; for each the start time (first of eight full-swing cycles), the frequency error 2 us after the edge against the reference, and the time to settle within 1% |
+| restorer_loop | deck `tb/restorer_loop.sp` | unity-gain frequency and phase margin of the restorer's self-bias loop, by double injection at the break, output loaded by four inverters |
+| tune | command `quietring.tune` | trim search: every code at 0.3 and 0.9 V, then VTUNE from 0.3 to 0.9 V in 30 mV steps at the chosen code and both neighbours; each code's live window, the 64 MHz setting interpolated on the grid and confirmed by one run, then gain, duty and pushing there, and the largest code step as a share of the fine ranges |
+| core_span (`signoff/core.toml`) | deck `tb/core_span.sp` | the extracted core alone on 200 uA through a real source impedance: f(code 0) / f(code 7) at 0.6 V and the largest voltage across an off bank switch |
 
-Run counts and CPU time of one `signoff run` (each run is one ngspice thread in its own folder):
-
-| testbench | runs | CPU time of one run |
-|---|---|---|
-| clock | 3 corners and 20 mismatch samples at tt | about 16 s |
-| startup | 3 corners, two transients each | about 160 s |
-| restorer_loop | 3 corners | about 2 s |
-| tune | 3 corners, 23 to 25 transients each, eight side by side | about 260 s |
-
-The whole `make test` took 5 min 11 s on 8 cores (31 min of CPU), the restorer fault included.
+@@RUNCOUNTS@@
 
 Waveform measurements are in `quietring/measure.py`. A missing, empty, cut-off or garbled record
 is an error. A complete record without a steady clock gives swing 0 and no frequency. Swing is the
 smallest peak-to-peak over the last eight cycles.
 
+## Faults
+
+Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project; it
+is never a switch in the product.
+
+| patch | what it breaks | caught by |
+|---|---|---|
+| `tests/faults/restorer_feedback.patch` | the restorer's feedback taken from the wrong node, so the first inverter latches | the clock record (swing) in `signoff/jinquietring.toml` |
+| `tests/faults/bank_unit_strap.patch` | one bank unit's strap to its switch left out of `layout/core.py` | lvs in `signoff/core.toml` |
+
 ## Documents
 
-- `doc/design_review.rst`: the review of the plan, with the test or run that covers each finding.
+- `doc/design_review.rst`: the review of the plan and of the landed schematic, with the test or run
+  that covers each finding.
+- `doc/corners.rst`: the crossings, transitions and mismatch records, with their runs.
 - `doc/failures.rst`: the design failures met, with cause and fix.
 - `signoff/pending`: every row not met and every part not built yet, with its reason.
