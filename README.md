@@ -32,7 +32,64 @@ offset.
 
 ## Results
 
-@@RESULTS@@
+Figures from the CI run of this revision (`.ci/run` on a clean clone with an empty HOME, which
+ran `signoff run signoff/core.toml` and `signoff run signoff/jinquietring.toml` through `make
+test`). "Extracted core" means the drawn jqr_core (ring, varactors and bank), extracted with its
+wiring capacitance (`parasitics = "c"`), inside the schematics of the source, the restorer and the
+fixture's cells, which are not drawn yet. "Core alone" is the extracted core fed by the bench of
+`tb/core_span.sp`. Both configurations ended SIGNOFF OPEN: every failure stands in
+`signoff/pending`.
+
+| figure | limit | tt | ss_cold | ff_hot | view |
+|---|---|---|---|---|---|
+| output swing at code 4, 0.6 V (% of VDD) | at least 90 | 101.03 | 101.77 | 100.43 | extracted core |
+| 64 MHz inside the chosen code's live window (MHz) | at least 0 | 6.75 | 4.55 | 4.57 | extracted core |
+| fine-tuning gain at 64 MHz (MHz/V) | 10 to 40 | 31.7 | 32.2 | 29.8 | extracted core |
+| frequency pushing at 64 MHz (%/V) | at most 10 | 1.79 | 1.72 | 1.99 | extracted core |
+| start-up from EN, worst of four enable edges (us) | at most 2 | 0.182 | 0.227 | 0.135 | extracted core |
+| frequency error 2 us after an enable edge, worst of four (%) | at most 1 | 0.142 | 0.179 | 0.172 | extracted core |
+| output duty at 64 MHz (%) | 45 to 55 | 51.05 | 51.58 | 50.86 | extracted core |
+| supply power (mW) | at most 0.7, at tt | 0.273 | 0.232 (printed) | 0.378 (printed) | extracted core |
+| restorer loop phase margin (deg) | at least 60 | 69.7 | 67.0 | 71.4 | extracted core |
+| restorer loop unity-gain frequency (MHz) | at most 12.8 | 5.23 | 3.66 | 8.06 | extracted core |
+| largest code step over the fine ranges (%) | at most 70 | 48.7 | 65.9 | 42.4 | extracted core |
+| frequency sigma/mean under mismatch, 20 samples (stretch) | at most 2% | 0.34% | | | extracted core |
+| coarse span f(code 0) / f(code 7) at 0.6 V | at least 1.8 | 1.778 (missed) | 1.955 | 1.615 (missed) | core alone |
+| largest voltage across an off bank switch (V) | at most 1.5 | 1.011 | 1.118 | 0.869 | core alone |
+| phase noise at 1 MHz (dBc/Hz) | at most -105 | not built | | | model |
+| phase noise at 1 MHz, typical (stretch, dBc/Hz) | at most -112 | not built | | | model |
+| model against extracted frequency (%) | within 3 | not built | | | model |
+
+The coarse span misses 1.8 at tt and ff_hot; the attempts to meet it, and the trade against the
+fine gain and the code step that stopped them, are in `doc/failures.rst` ("Coarse span at ff_hot").
+The rows `enable_error` and `restorer_crossover` are the project's own, beside the specification's.
+
+The same runs print, beside the rows:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| frequency at code 4, 0.6 V (MHz) | 60.36 | 56.81 | 64.04 |
+| VRING (V) | 0.549 | 0.604 | 0.481 |
+| code and VTUNE for 64 MHz | 3, 0.645 V | 2, 0.747 V | 5, 0.466 V |
+| live window of the chosen code (V) | 0.30 to 0.90 | 0.39 to 0.90 | 0.30 to 0.81 |
+| mirror VSD - VDSAT, least over the last cycles (mV) | 64 | 89 | 36 |
+| cascode VSD - VDSAT, least over the last cycles (mV) | 290 | 124 | 464 |
+| filter resistor leakage drop (mV) | 0.34 | 0.22 | 0.43 |
+| longest time to settle within 1% after an enable edge (us) | 0.75 | 0.88 | 0.66 |
+| transients of the trim search | 78 | 77 | 77 |
+
+![Fine-tuning gain against VTUNE](doc/tuning_gain.png)
+
+The local gain against VTUNE at the chosen code and both neighbours, from the trim search's 30 mV
+sweep in the same CI run (extracted core). A code's live window is where the gain keeps one sign
+and is at least 10 MHz/V (the dashed line): at ss_cold the windows open at 0.36 to 0.39 V, and at
+ff_hot they close at 0.81 to 0.84 V.
+
+The crossings of the ranges, the transitions while running and the mismatch census are recorded
+in `doc/corners.rst` (`make crossings`, `make transitions`, `make mismatch`, extracted core): every
+row was met at all eight crossings, no transition gave a runt or a missing cycle, and the start-up
+stayed under 0.25 us and the duty within 50.48 to 51.76% over 20 mismatch samples at ss_cold and
+ff_hot.
 
 ## Use
 
@@ -53,7 +110,8 @@ and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs what it can and cal
 `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failure stands in `signoff/pending`, which `make test` prints before the runs.
 
-@@CITIME@@
+The whole `.ci/run` on a clean clone with an empty HOME took 16 min 2 s on this machine's 8 cores
+(110 min 50 s of CPU, user plus system, from `time`).
 
 ## Ports
 
@@ -137,7 +195,19 @@ operating point, with one ring node held at 0 V for the operating point only.
 | tune | command `quietring.tune` | trim search: every code at 0.3 and 0.9 V, then VTUNE from 0.3 to 0.9 V in 30 mV steps at the chosen code and both neighbours; each code's live window, the 64 MHz setting interpolated on the grid and confirmed by one run, then gain, duty and pushing there, and the largest code step as a share of the fine ranges |
 | core_span (`signoff/core.toml`) | deck `tb/core_span.sp` | the extracted core alone on 200 uA through a real source impedance: f(code 0) / f(code 7) at 0.6 V and the largest voltage across an off bank switch |
 
-@@RUNCOUNTS@@
+Run counts of one `signoff run signoff/jinquietring.toml`, and the wall time of one run in the CI
+run above, from its folder's file times (each ngspice runs one thread in its own folder):
+
+| testbench | runs | wall time of one run |
+|---|---|---|
+| clock | 3 corners and 20 mismatch samples at tt | about 40 s |
+| startup | 3 corners, five transients each | about 14 min |
+| restorer_loop | 3 corners | about 1 s |
+| tune | 3 corners, 77 or 78 transients each, two side by side (`JQR_JOBS`, default 2) | about 13 min |
+
+In the same CI run the spec check of this configuration reported 892 s and its fault check (the
+restorer fault) 22 s. `signoff run signoff/core.toml` reported drc 8 s, lvs 1 s, extraction 1 s,
+core_span at three corners 26 s and the layout fault 2 s.
 
 Waveform measurements are in `quietring/measure.py`. A missing, empty, cut-off or garbled record
 is an error. A complete record without a steady clock gives swing 0 and no frequency. Swing is the
@@ -150,7 +220,7 @@ is never a switch in the product.
 
 | patch | what it breaks | caught by |
 |---|---|---|
-| `tests/faults/restorer_feedback.patch` | the restorer's feedback taken from the wrong node, so the first inverter latches | the clock record (swing) in `signoff/jinquietring.toml` |
+| `tests/faults/restorer_feedback.patch` | the restorer's feedback taken from the buffer's middle node, so the self-bias loop latches | `spec:function` (clock swing) in `signoff/jinquietring.toml` |
 | `tests/faults/bank_unit_strap.patch` | one bank unit's strap to its switch left out of `layout/core.py` | lvs in `signoff/core.toml` |
 
 ## Documents
