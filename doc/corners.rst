@@ -14,8 +14,8 @@ The targets share the configuration ``tb/corners/crossings.toml``. It includes t
 configuration, so it runs the same cells and testbenches, and adds the crossing corners
 (``tb/corners/crossings.limits.toml``), the transitions, start and duty testbenches and two
 mismatch rows that only print. It lies outside ``signoff/``, so CI never runs it. Each target
-writes its generated tables to ``build/work-crossings/TARGET/results.rst``; the tables below were
-copied from those files and rounded.
+writes its generated tables to ``build/work-crossings/TARGET/results.rst``; the tables below hold
+the same runs' printed figures, rounded, with the figures grouped by name.
 
 Crossings
 ---------
