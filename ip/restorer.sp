@@ -4,9 +4,9 @@ XC1 IN A cap_cmim w=5u l=5u  ; 37.5 fF, A swings 0.36 V for a 0.55 V ring swing 
 
 .subckt jqr_restorer_feedback A FB VSS
 * tee: a short arm to A, the MIM to VSS, a long arm to FB, one meander each so the line capacitance is spread
-XR1 A T VSS rhigh w=0.5u l=40u  ; 130 kohm at tt
-XCT T VSS cap_cmim w=20u l=20u  ; 600 fF
-XR2 T M1 VSS rhigh w=0.5u l=40u  ; 650 kohm in five segments at tt
+XR1 A T VSS rhigh w=0.5u l=40u  ; 130 kohm at tt, all the input sees at 64 MHz, one segment of the line's unit
+XCT T VSS cap_cmim w=20u l=20u  ; 600 fF, 4.1 kohm at 64 MHz holds T still; with the long arm a 0.41 MHz pole, crossover 3.7 to 8.1 MHz
+XR2 T M1 VSS rhigh w=0.5u l=40u  ; 650 kohm in five segments at tt, sets that pole with XCT; segments as XR1 so the line capacitance is spread
 XR3 M1 M2 VSS rhigh w=0.5u l=40u  ; as XR2
 XR4 M2 M3 VSS rhigh w=0.5u l=40u  ; as XR2
 XR5 M3 M4 VSS rhigh w=0.5u l=40u  ; as XR2
