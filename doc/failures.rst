@@ -151,7 +151,7 @@ Self-bias loop crossing over at the signal
    signal frequencies, so the input sees 130 kOhm undivided, and the loop crosses over at 3.7, 5.2 and
    8.1 MHz at ss_cold, tt and ff_hot with 67.0, 69.7 and 71.4 degrees of margin (``restorer_loop``,
    now by double injection at the break, with the output loaded by four inverters). The duty at the
-   64 MHz setting at ss_cold is 51.6% (code 2, 0.749 V, extracted core, 1.2 us record).
+   64 MHz setting at ss_cold is 51.58% (code 2, 0.747 V; tune testbench of ``signoff run``, extracted core).
 
 Measurement
 -----------
