@@ -111,7 +111,10 @@ and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs what it can and cal
 every failure stands in `signoff/pending`, which `make test` prints before the runs.
 
 The whole `.ci/run` on a clean clone with an empty HOME took 16 min 2 s on this machine's 8 cores
-(110 min 50 s of CPU, user plus system, from `time`).
+(110 min 50 s of CPU, user plus system, from `time`). A second run, on a later revision that
+changed only documents and comments, printed the same figures and verdicts in 22 min 31 s (159 min
+44 s of CPU): the time of the same runs varies by about a third on this machine, and the 30-minute
+budget holds for both.
 
 ## Ports
 
