@@ -38,7 +38,10 @@ test`). "Extracted core" means the drawn jqr_core (ring, varactors and bank), ex
 wiring capacitance (`parasitics = "c"`), inside the schematics of the source, the restorer and the
 fixture's cells, which are not drawn yet. "Core alone" is the extracted core fed by the bench of
 `tb/core_span.sp`. Both configurations ended SIGNOFF OPEN: every failure stands in
-`signoff/pending`.
+`signoff/pending`. signoff's table of values marks these figures "schematic", and its note on the
+mismatch row says "met on the schematic". The source, the restorer and the fixture's cells do run
+as schematics, but the netlist of each run, read in `cells.spice` of the clock bench's tt run and
+its first mismatch sample, holds the extracted jqr_core, the same as `signoff/core.toml` checks.
 
 | figure | limit | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|---|
