@@ -1,0 +1,8 @@
+.include ../common/leaf_a.sp
+.include ../common/leaf_b.sp
+
+.subckt jqr_top IN OUT VDD VSS
+XA IN MID VDD VSS jqr_a
+XB MID OUT TAP VSS jqr_b
+XC TAP VSS jqr_c
+.ends jqr_top
