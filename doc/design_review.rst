@@ -77,7 +77,8 @@ Serious findings
        18% low.
      - serious
      - C(V) from a small-signal .ac at the oscillation frequency.
-     - Comes with the model (``model_agreement`` at codes 0 and 7). Listed in ``signoff/pending``.
+     - Row ``model_agreement`` at every corner (model bench, extracted core), and ``make
+       model-codes`` at codes 0 and 7 at tt (``doc/model_codes.rst``).
    * - DR7
      - Duty and pushing at code 4 and 0.6 V are taken at 55 to 75 MHz instead of 64 MHz.
      - serious
@@ -87,15 +88,20 @@ Serious findings
      - The planted model fault would not be caught, since an unfiltered mirror still passes
        -105 dBc/Hz.
      - serious
-     - The fault puts the filter capacitor on the diode side of the resistor, and a project goal
-       holds the model's source term at -115 dBc/Hz or lower.
-     - Comes with the model. Listed in ``signoff/pending``.
+     - The fault drives the filter bypass from the wrong node of its delay chain, so the bypass
+       shorts the filter resistor while EN is high (moving the filter capacitor to the diode side
+       raised the source term only to -113.5 dBc/Hz, since the mirror's own gate capacitance still
+       filters the resistor). A project row holds the model's source term at -115 dBc/Hz or lower.
+     - Row ``source_noise_term`` and its fault ``tests/faults/filter_bypass.patch``. The model bench
+       at tt printed -117.29 dBc/Hz for the landed source and -110.69 dBc/Hz with the patch
+       (``signoff sim signoff/jinquietring.toml model``, extracted core).
    * - DR9
      - Mirror gate leakage times the filter resistance moves the mirror gate by up to 47 mV at
        ff_hot.
      - serious
      - Mirror area from flicker noise only, a MIM filter capacitor, drop at most 3 mV.
-     - The clock testbench prints ``filter_leak_drop_mv`` at every corner: 1.26 mV at ff_hot.
+     - The clock testbench prints ``filter_leak_drop_mv`` at every corner: 0.43 mV at ff_hot in
+       the CI run (extracted core).
        ``make sizing-isrc_op CORNER=ff_hot`` prints the same drop for the source alone.
    * - R2.1
      - Gaps between adjacent coarse codes can pass every row and still leave a die 2 MHz fast
@@ -202,7 +208,8 @@ Minor findings
      - ``restorer_stability`` row at every corner
    * - df/dI is about 0.29 MHz/uA, so the source term is about -116.7 dBc/Hz.
      - Noise budget corrected.
-     - Comes with the model.
+     - The model bench measures df/dI at every corner from two transients (0.2415 MHz/uA at tt,
+       source term -117.29 dBc/Hz); row ``source_noise_term``.
    * - A 30 pF MIM filter takes about 20,000 um2.
      - The filter is 34 pF of cap_cmim (about 22,500 um2), since a thick-oxide capacitor sits in
        depletion at this bias, with 600 kOhm of rhigh (1.2 MOhm in the plan, halved for the

@@ -46,7 +46,12 @@ Source current noise over budget (open)
    over), and 6.40e-23 since the filter resistor was halved. The model puts the mirror's own
    thermal noise alone at 5.7e-23, about 0.9 times 2qI at gm/ID 12. gm/ID 7 would bring that term
    to about 3.9e-23 but breaks the 0.40 V stack at ss_cold. With df/dI of 0.29 MHz/uA the source
-   term is about -115.7 dBc/Hz, inside the model's -115 dBc/Hz goal. The figure is checked again when the model is built.
+   term is about -115.7 dBc/Hz, inside the model's -115 dBc/Hz goal. The model bench puts the same
+   6.40e-23 A2/Hz at 1 MHz at tt (source schematic at the extracted core's VRING), with df/dI of
+   0.2415 MHz/uA from two transients, so the source term is -117.3 dBc/Hz, and -117.2 to -117.4
+   across the three corners against the ``source_noise_term`` row's -115 (``signoff sim
+   signoff/jinquietring.toml model``). The budget stays missed, and its row in ``signoff/pending``
+   says so.
 
 Weak filter bypass at ss_cold
    The first bypass, a 4 um PMOS between the diode and the filtered gate, had only 0.54 V of gate
@@ -183,3 +188,18 @@ Mismatch census without its samples
    place ``ss_cold code=2.0 vtune=0.7471 sample 1``, and the census took the whole text before
    ``sample`` as the corner. It now takes the first word, and ``tests/test_transitions.py`` holds a
    case with the setting in the name.
+
+Model
+-----
+
+Model frequency 3.8% high at ff_hot
+   The model's first charge balance counted as crowbar only the current that flowed through a
+   stage's PMOS and NMOS at once (the smaller of the two). It agreed with the transient within 0.97%
+   at tt and 0.16% at ss_cold, but gave 66.47 against 64.01 MHz at ff_hot (3.84%), over the 3% of
+   ``model_agreement``. The stage transistors' channel currents in the same transient showed the
+   cause: at ff_hot the PMOS turns on while its input is still above VRING/2, and the charge it
+   delivers then lies outside the half period over which (2) integrates the node's capacitive
+   current (0.615 pC in the window against 0.635 pC through the PMOS per cycle, in the search's
+   transient at code 4 and 0.605 V). k_cross is now the
+   share of the PMOS charge that does not reach the node within that window, which counts the early
+   conduction, the leakage and the through current alike. The error is then 0.87% at ff_hot.

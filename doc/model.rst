@@ -1,0 +1,297 @@
+Frequency and phase-noise model
+===============================
+
+The model (``quietring/model.py``, with its simulations in ``quietring/modelbench.py``) is the
+``model`` testbench of ``signoff/jinquietring.toml``. At every corner it simulates jqr_isrc,
+jqr_core and jqr_restorer as signoff supplies them, so it reads the same corner's extracted core,
+and it takes every parameter from its own runs at that corner. The phase noise that it prints is an
+estimate: ngspice has no periodic noise analysis, and its devices are silent in a transient, so
+each term comes from ``.noise`` at a bias taken from the oscillation.
+
+Operating point
+---------------
+
+The model first runs the whole oscillator in the testbench fixture at code 3 and 0.6 V (the start
+run), with a 0 V source between the source and the core that reads the ring current. From the
+start run it takes the rise of the middle ring node, holds every ring node at its value at eight
+points of that rise, and takes the node's small-signal capacitance at 64 MHz at each code (at
+0.6 V) and at each tuning voltage from 0.3 to 0.9 V (at code 3). The change in the node's charge
+from the start run's setting, added to the charge per node and cycle that the start run measured,
+predicts the frequency of every code and tuning voltage. The code whose predicted range holds
+64 MHz with the most margin is chosen, and the tuning voltage is read from its predicted curve.
+A transient at that setting follows; if it is more than 0.25% from 64 MHz, the prediction is
+scaled by the measured ratio for a second run, and a secant step gives a third. The run nearest
+64 MHz is the operating point, and every figure below is taken there.
+
+From the operating point's transient the model measures the frequency (rising crossings of the
+middle node at VRING/2), the ring current, VRING, the swing of every node, each node's crossings
+with their slopes and stage delays, the restorer's first-inverter output crossings, and the
+channel current of every ring transistor. The ring transistors are found in the netlist that is
+simulated: a stage's transistors have their gate on the previous ring node and a channel end on
+their own node.
+
+Equations
+---------
+
+The ring runs from a fixed current, so its frequency follows charge balance:
+
+.. math::
+
+   f = \frac{I_{ring} (1 - k_{cross})}{N Q_{node}}, \qquad N = 5 \qquad (1)
+
+:math:`Q_{node}` is the charge that a stage's PMOS delivers to its node in one cycle, taken over
+the half period in which the stage's input is below VRING/2:
+
+.. math::
+
+   Q_{node} = \int_{v_{k-1} < V_{RING}/2} \sum_j C_{kj}(t) \frac{dv_j}{dt} \, dt \qquad (2)
+
+:math:`C_{kj}` is the small-signal capacitance matrix of the ring nodes at the oscillation
+frequency, taken at 48 snapshots of one cycle with every node held at its value of that instant and
+driven in proportion to its slope, so the coupling to neighbours that swing the other way (Miller)
+is counted. A DC or slow capacitance would count an off bank unit as its whole MIM. At 64 MHz the
+unit's plate follows the node through the off switch, and the small-signal run sees only what
+the ring sees. :math:`k_{cross}` is the share of the PMOS charge that does not charge the node in
+that half period (through current, leakage, and conduction that starts before the input crosses
+VRING/2):
+
+.. math::
+
+   k_{cross} = 1 - \frac{\sum_k \int_{v_{k-1} < V_{RING}/2} (i_{p,k} - i_{n,k}) \, dt}
+                        {\sum_k \int i_{p,k} \, dt} \qquad (3)
+
+The frequency error printed is :math:`|f_{model} / f_{transient} - 1|`. Note that :math:`I_{ring}`
+and :math:`k_{cross}` come from the same transient, so the comparison tests the capacitance of
+(2), taken from small-signal runs, against the charge that the stages deliver in the transient.
+That capacitance and the node slopes are what the noise terms below rest on.
+
+Every ring node crosses VRING/2 twice a cycle. The noise current into a node at its crossing comes
+from ``.noise`` with every ring node held at its value of that instant (the node itself at
+VRING/2), VRING and VTUNE held, and the node's holding source as the output, so it holds every
+device on the node: the stage's transistors, the varactor, the bank switches through their MIMs,
+the next stage's gate and, at the tap, the restorer's input. The white part :math:`S_w` (thermal
+and shot generators) is read at the oscillation frequency and the flicker part :math:`S_f` at each
+offset; ngspice names every generator, and those ending in ``_flicker`` (PSP) or ``_1overf`` (the
+MIM's series resistor) are the flicker ones. A white current integrates on the node's capacitance
+:math:`C` (the node alone driven, at its crossing) over the stage delay :math:`t_d`, from the
+input's crossing to the node's, and moves the crossing by that voltage over the transient's slope
+:math:`s`:
+
+.. math::
+
+   \sigma_c^2 = \frac{S_w t_d}{2 (C s)^2} \qquad (4)
+
+The ten crossings' errors add up in every period, and white period jitter gives
+
+.. math::
+
+   \mathcal{L}_{white}(\Delta f) = \frac{f^3 \sum_c \sigma_c^2}{\Delta f^2} \qquad (5)
+
+A slow (flicker) current :math:`i` at a crossing moves that crossing by :math:`h i` in every
+cycle, :math:`h = t_d / (C s)`, which modulates the frequency:
+
+.. math::
+
+   \mathcal{L}_{flicker}(\Delta f) = \frac{f^4 \sum_c h_c^2 S_{f,c}(\Delta f)}{2 \Delta f^2} \qquad (6)
+
+Each crossing's flicker is counted as if the whole ring current followed it. The ring's supply is
+a current, so a slow change in one device's current partly moves VRING instead, and (6) is the
+pessimistic side.
+
+The restorer's first inverter retimes every output edge once and does not accumulate. Its output
+(FB) is held at half the supply at each of its crossings, with the ring nodes at their values of
+that instant, and its white noise (the inverter, the header and footer, and the rhigh tee through
+the input node) gives by (4) a floor:
+
+.. math::
+
+   \mathcal{L}_{restorer} = \frac{(2 \pi f)^2 (\sigma_{rise}^2 + \sigma_{fall}^2)}{4 f} \qquad (7)
+
+Its slow noise moves the rising and the falling edge in opposite directions, which modulates the
+duty rather than the phase, and is not counted.
+
+The source's output current noise :math:`S_I` comes from ``.noise`` of jqr_isrc alone, with VRING
+held at the operating point's mean, EN high and the reference as the fixture draws it (an ideal
+10 uA sink with 5 MOhm and 1 pF beside it). It holds the mirror, the cascode, the reference
+branch through the gate filter, and the filter resistor's own noise. It modulates the frequency
+through :math:`df/dI`, taken from two transients at the operating point with the reference current,
+and so the source current, 2% above and below nominal:
+
+.. math::
+
+   \mathcal{L}_{source}(\Delta f) = \frac{(df/dI)^2 S_I(\Delta f)}{2 \Delta f^2}, \qquad
+   \frac{df}{dI} = \frac{f_+ - f_-}{I_+ - I_-} \qquad (8)
+
+:math:`S_I` is split into its thermal and flicker parts as above. The estimate is the sum of (5) to
+(8). The :math:`1/f^3` corner is where the flicker terms equal the white ones, read at 1 MHz for a
+:math:`1/f` flicker law:
+
+.. math::
+
+   f_{corner} = \Delta f \, \frac{\mathcal{L}_{flicker} + \mathcal{L}_{source,flicker}}
+                                 {\mathcal{L}_{white} + \mathcal{L}_{source,thermal}} \qquad (9)
+
+Resistor noise
+--------------
+
+Before it relies on them, the model checks at every corner that the kit's poly resistors make
+thermal noise in ``.noise``: a 130 kOhm rhigh and a 20 kOhm rppd at 0.3 V, each against
+:math:`\sqrt{4kT/R}` with R from the operating point. Their ratios were 1.005 and 1.000 at tt, and
+the model stops with an error if either leaves 0.9 to 1.1.
+
+Figures and rows
+----------------
+
+The bench prints, at each corner: the setting (``code``, ``vtune_v``, ``f_setting_mhz``), the model's
+frequency and its error (``freq_model_mhz``, ``freq_error_pct``), the parameters of (1) to (4)
+(``ring_current_ua``, ``vring_v``, ``swing_v``, ``node_charge_pc``, ``crowbar_pct``,
+``crossing_capacitance_ff``, ``crossing_slope_v_per_ns``, ``stage_delay_ns``), the source's current
+and noise (``source_current_ua``, ``source_noise_1m_a2_per_hz``, ``dfdi_mhz_per_ua``), each term at
+1 MHz (``pn_stages_1m_dbc_hz`` with its white and flicker parts, ``pn_restorer_1m_dbc_hz``,
+``pn_source_thermal_1m_dbc_hz``, ``pn_source_flicker_1m_dbc_hz``, ``pn_source_1m_dbc_hz``), the
+corner (``flicker_corner_khz``), the estimate (``pn_1m_dbc_hz``), the transients it ran and its CPU
+time (``cpu_s``, ngspice only). It writes every term against offset from 10 kHz to 10 MHz to
+``pn_offsets.csv`` in its run folder.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 16 58
+
+   * - row
+     - limit
+     - figure
+   * - ``phase_noise``
+     - at most -105 dBc/Hz
+     - ``model.pn_1m_dbc_hz`` at every corner
+   * - ``phase_noise_typical`` (stretch)
+     - at most -112 dBc/Hz
+     - ``model.pn_1m_dbc_hz`` at tt
+   * - ``model_agreement``
+     - at most 3%
+     - ``model.freq_error_pct`` at every corner
+   * - ``source_noise_term``
+     - at most -115 dBc/Hz
+     - ``model.pn_source_1m_dbc_hz`` at every corner, the architecture's budget for the source
+
+Results
+-------
+
+``signoff sim signoff/jinquietring.toml model --corner tt,ss_cold,ff_hot`` printed, on the extracted
+core with the source and the restorer as schematics (the CI run prints the same bench):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - setting found (code, VTUNE)
+     - 3, 0.6447 V
+     - 2, 0.7430 V
+     - 4, 0.5988 V
+   * - frequency of the transient (MHz)
+     - 63.983
+     - 64.115
+     - 64.011
+   * - frequency of the model, (1) (MHz)
+     - 64.182
+     - 63.951
+     - 64.565
+   * - error (%)
+     - 0.31
+     - 0.26
+     - 0.87
+   * - ring current (uA)
+     - 201.40
+     - 200.72
+     - 202.23
+   * - VRING (V)
+     - 0.5495
+     - 0.6051
+     - 0.4814
+   * - node charge per cycle, (2) (pC)
+     - 0.6234
+     - 0.6272
+     - 0.6062
+   * - k_cross, (3) (%)
+     - 0.67
+     - 0.09
+     - 3.23
+   * - node capacitance at the crossings, mean (fF)
+     - 954
+     - 831
+     - 1157
+   * - slope at the crossings, mean (V/ns)
+     - 0.354
+     - 0.429
+     - 0.263
+   * - stage delay, mean (ns)
+     - 1.563
+     - 1.559
+     - 1.562
+   * - df/dI (MHz/uA)
+     - 0.2415
+     - 0.2541
+     - 0.2267
+   * - source current noise at 1 MHz (A\ :sup:`2`/Hz)
+     - 6.40e-23
+     - 5.96e-23
+     - 7.07e-23
+   * - stages, white (5) and flicker (6) (dBc/Hz)
+     - -118.43, -124.84
+     - -118.99, -124.76
+     - -117.67, -125.03
+   * - stages in all (dBc/Hz)
+     - -117.53
+     - -117.97
+     - -116.94
+   * - restorer, (7) (dBc/Hz)
+     - -146.60
+     - -147.55
+     - -143.21
+   * - source thermal and flicker, (8) (dBc/Hz)
+     - -117.79, -126.93
+     - -117.75, -126.17
+     - -117.82, -127.83
+   * - source in all (dBc/Hz)
+     - -117.29
+     - -117.16
+     - -117.41
+   * - :math:`1/f^3` corner, (9) (kHz)
+     - 171
+     - 196
+     - 142
+   * - phase noise at 1 MHz, estimate (dBc/Hz)
+     - -114.40
+     - -114.53
+     - -114.15
+   * - transients run
+     - 4
+     - 4
+     - 5
+   * - CPU time of the ngspice runs (s)
+     - 107
+     - 113
+     - 111
+
+The source's budget in the architecture (4e-23 A2/Hz) is missed at every corner, while its term
+meets the ``source_noise_term`` row; ``signoff/pending`` keeps the budget open. The stages and the
+source contribute about equally, so neither alone sets the estimate.
+
+``make phase-noise`` runs the same model on the netlist that ``quietring/assemble.py`` writes (the
+extracted core from ``signoff extract``) and plots every term against offset from 10 kHz to 10 MHz
+(``doc/phase_noise.png``, ``doc/phase_noise.csv``). ``make model-codes`` runs it at codes 0 and 7
+and 0.6 V at tt in place of the search, where the off bank units weigh most and least
+(``doc/model_codes.rst``): 0.19% at code 0 (87.0 MHz) and 0.55% at code 7 (49.0 MHz).
+
+Faults
+------
+
+The planted fault ``tests/faults/filter_bypass.patch`` drives the filter bypass from delayb, one
+inverter early in its delay chain, so the bypass shorts the filter resistor while EN is high. With
+it applied to a copy of the project, the same command printed a source term of -110.69, -110.58
+and -111.03 dBc/Hz at tt, ss_cold and ff_hot (source current noise 2.94e-22 A2/Hz at tt), and an
+estimate of -109.88, -109.85 and -110.04 dBc/Hz. ``source_noise_term`` catches it at every corner;
+``phase_noise`` at -105 dBc/Hz has more margin than this slip takes.
