@@ -137,3 +137,47 @@ mismatch: $(SETTING)
 	  --corners $(call corners_commas,$(MISMATCH_CORNERS)) --samples $(SAMPLES) \
 	  $(CORNERS_WORK)/mismatch/*/spec/values.csv > $(CORNERS_WORK)/mismatch/results.rst
 	@echo "results in $(CORNERS_WORK)/mismatch/results.rst"
+
+# tuning curves and the start-up waveform on the extracted core, recorded outside CI into doc/
+RECORDS_WORK := build/records
+RECORDS_TOP := $(RECORDS_WORK)/vco.sp
+TUNING_CORNERS ?= tt ss_cold ff_hot
+STARTUP_CORNER ?= ss_cold
+# the trim search's 64 MHz setting at ss_cold
+STARTUP_SETTING ?= --code 2 --vtune 0.747
+
+.PHONY: tuning-curves startup-waveform records-netlist
+
+# the drawn core, extracted, in place of its schematic
+records-netlist: layout
+	signoff extract signoff/core.toml jqr_core
+	$(PYTHON) -m quietring.assemble --view jqr_core=extracted --out $(RECORDS_TOP)
+
+# every code at VTUNE 0.3 to 0.9 V in 50 mV steps, JQR_JOBS transients at a time
+tuning-curves: records-netlist
+	$(PYTHON) -m quietring.records tuning --netlist $(RECORDS_TOP) --work $(RECORDS_WORK)/tuning \
+	  $(foreach corner,$(TUNING_CORNERS),--corner "$(corner) $(corner_$(corner))") \
+	  --csv doc/tuning_curves.csv --png doc/tuning_curves.png --made-by "make tuning-curves"
+
+# OUT, VRING and TAP from an enable edge after a long disable
+startup-waveform: records-netlist
+	$(PYTHON) -m quietring.records startup --netlist $(RECORDS_TOP) --work $(RECORDS_WORK)/startup \
+	  --corner "$(STARTUP_CORNER) $(corner_$(STARTUP_CORNER))" $(STARTUP_SETTING) \
+	  --rst doc/startup_$(STARTUP_CORNER).rst --png doc/startup_$(STARTUP_CORNER).png --made-by "make startup-waveform"
+
+# the model at each corner on the assembled netlist, every term against offset
+PHASE_NOISE_CORNERS ?= tt ss_cold ff_hot
+# settings where the model is compared with a transient besides each corner's 64 MHz setting
+MODEL_CODES ?= 0:0.6 7:0.6
+
+.PHONY: phase-noise model-codes
+
+phase-noise: records-netlist
+	$(PYTHON) -m quietring.model_record offsets --netlist $(RECORDS_TOP) --work $(RECORDS_WORK)/phase-noise \
+	  $(foreach corner,$(PHASE_NOISE_CORNERS),--corner "$(corner) $(corner_$(corner))") \
+	  --csv doc/phase_noise.csv --png doc/phase_noise.png --made-by "make phase-noise"
+
+model-codes: records-netlist
+	$(PYTHON) -m quietring.model_record codes --netlist $(RECORDS_TOP) --work $(RECORDS_WORK)/model-codes \
+	  --corner "tt $(corner_tt)" $(foreach setting,$(MODEL_CODES),--setting $(setting)) \
+	  --rst doc/model_codes.rst --made-by "make model-codes"
