@@ -181,3 +181,32 @@ model-codes: records-netlist
 	$(PYTHON) -m quietring.model_record codes --netlist $(RECORDS_TOP) --work $(RECORDS_WORK)/model-codes \
 	  --corner "tt $(corner_tt)" $(foreach setting,$(MODEL_CODES),--setting $(setting)) \
 	  --rst doc/model_codes.rst --made-by "make model-codes"
+
+# each recorded attempt at the coarse span: its sizes in a copy of ip/ and tb/, the schematic core
+# alone at ff_hot and ss_cold, the record written to doc/attempts/
+ATTEMPTS := $(patsubst tb/attempts/%.patch,%,$(wildcard tb/attempts/*.patch))
+ATTEMPT_CORNERS := ff_hot ss_cold
+
+.PHONY: attempts
+
+attempts:
+	@mkdir -p doc/attempts; status=0; \
+	for name in $(ATTEMPTS); do \
+	  copy=build/attempts/$$name; rm -rf $$copy; mkdir -p $$copy; cp -r Makefile ip tb $$copy/; \
+	  patch -s -d $$copy -p1 < tb/attempts/$$name.patch || exit 2; \
+	  $(PYTHON) $$copy/ip/bank.py $$copy/ip/bank.sp > /dev/null || exit 2; \
+	  for corner in $(ATTEMPT_CORNERS); do for deck in core_ring core_gain; do \
+	    $(MAKE) -s -C $$copy sizing-$$deck CORNER=$$corner > $$copy/$$corner.$$deck.txt 2>&1 & \
+	  done; done; wait; \
+	  record=doc/attempts/$$name.txt; \
+	  { echo "Written by make attempts from tb/attempts/$$name.patch; do not edit. The patch was applied to a"; \
+	    echo "copy of ip/ and tb/, ip/bank.sp was rebuilt from ip/bank.py, and make sizing-core_ring and make"; \
+	    echo "sizing-core_gain ran on the schematic core at each corner below."; echo; \
+	    cat tb/attempts/$$name.patch; \
+	    for corner in $(ATTEMPT_CORNERS); do for deck in core_ring core_gain; do \
+	      echo; echo "== $$deck at $$corner"; \
+	      grep -E '^[a-z_0-9]+ *= ' $$copy/$$corner.$$deck.txt || echo "error: no figures, see $$copy/$$corner.$$deck.txt"; \
+	    done; done; } > $$record; \
+	  echo "wrote $$record"; \
+	  if grep -q '^error:' $$record; then status=1; fi; \
+	done; exit $$status

@@ -104,22 +104,32 @@ Coarse span at ff_hot (open, three attempts)
    in a copy of the netlists:
 
    1. Unit 9 um and varactor 46 um (both about +27%): span 1.761 at ff_hot. The whole plan moves
-      down, so 64 MHz sits at code 2 at ss_cold.
+      down, so 64 MHz sits at code 2 at ss_cold, and the gain at 64 MHz reaches 40.7 MHz/V at ff_hot
+      (``doc/attempts/coarse_span_1.txt``).
    2. Unit 10 um and varactor 56 um: span 1.868 at ff_hot, but 64 MHz falls to code 1 at ss_cold and
-      codes 3 to 7 lie below 51 MHz there, so a fast die has no code to spare.
+      codes 3 to 7 lie below 51 MHz there, so a fast die has no code to spare. The gain at 64 MHz is
+      46.6 MHz/V at ff_hot and 49.9 MHz/V at ss_cold (``doc/attempts/coarse_span_2.txt``).
    3. Smaller stage devices to cut the fixed load (nMOS 21 um by 0.45 um, pMOS 75 um by 0.4 um), with
       unit 9 um and varactor 46 um: span 1.903 at ff_hot, 64 MHz at code 4, VRING 0.619 V at
-      ss_cold. The varactor's gain grows with its size, so the gain at 64 MHz rises to about
-      41 MHz/V, over the 40 MHz/V of the ``kvco`` row. With unit 8.5 um and varactor 40 or 42 um the
-      span is 1.855 or 1.838 on the schematic (about 1.81 or 1.79 once the wiring is added), the
-      largest code step at ss_cold rises from 52.5% to 58.3% or 55.6% in the same testbench (about 68
-      to 72% in the trim search), and the gain rises by 11 to 17%.
+      ss_cold. The varactor's gain grows with its size, so the gain at 64 MHz rises to 41.5 MHz/V at
+      ff_hot, over the 40 MHz/V of the ``kvco`` row (``doc/attempts/coarse_span_3.txt``). With unit
+      8.5 um and varactor 40 or 42 um the span is 1.855 or 1.838 on the schematic (about 1.81 or
+      1.79 once the wiring is added), the largest code step at ss_cold rises from 52.5% to 58.3% or
+      55.6% in the same testbench (about 68 to 72% in the trim search), and the gain rises by 11 to
+      17%.
+
+   ``make attempts`` reruns the three attempts from their patches in ``tb/attempts/`` (each applied
+   to a copy of ``ip/`` and ``tb/``, with ``tb/sizing/core_ring.sp`` and ``tb/sizing/core_gain.sp``
+   on the schematic core at ff_hot and ss_cold) and writes the records in ``doc/attempts/``; the
+   figures above are from those records. The intermediate sizes of the third attempt (8.5 um, 40
+   and 42 um) were not recorded as patches.
 
    With 200 uA and VRING at most 0.65 V at ss_cold, the span at ff_hot, the gain at 64 MHz and the
    code step at ss_cold are traded against each other, and no sizing tried meets all three with any
    margin. The sizes were kept, since 64 MHz lies inside a live window at every corner with 4.5 MHz or
    more to spare (tune testbench, extracted core). The row stays in ``signoff/pending`` with 1.615 at
-   ff_hot.
+   ff_hot, and ``signoff/core.toml`` names the three records as its ``out_of_reach``, so it stays
+   printed as unmet.
 
 Layout
 ------
