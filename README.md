@@ -59,13 +59,20 @@ its first mismatch sample, holds the extracted jqr_core, the same as `signoff/co
 | frequency sigma/mean under mismatch, 20 samples (stretch) | at most 2% | 0.34% | | | extracted core |
 | coarse span f(code 0) / f(code 7) at 0.6 V | at least 1.8 | 1.778 (missed) | 1.955 | 1.615 (missed) | core alone |
 | largest voltage across an off bank switch (V) | at most 1.5 | 1.011 | 1.118 | 0.869 | core alone |
-| phase noise at 1 MHz (dBc/Hz) | at most -105 | not built | | | model |
-| phase noise at 1 MHz, typical (stretch, dBc/Hz) | at most -112 | not built | | | model |
-| model against extracted frequency (%) | within 3 | not built | | | model |
+| phase noise at 1 MHz, estimate (dBc/Hz) | at most -105 | -114.40 | -114.53 | -114.15 | model |
+| phase noise at 1 MHz, typical (stretch, dBc/Hz) | at most -112 | -114.40 | | | model |
+| model frequency against the extracted transistors (%) | within 3 | 0.31 | 0.26 | 0.87 | model |
+| source term of the phase-noise estimate at 1 MHz (dBc/Hz) | at most -115 | -117.29 | -117.16 | -117.41 | model |
 
 The coarse span misses 1.8 at tt and ff_hot; the attempts to meet it, and the trade against the
-fine gain and the code step that stopped them, are in `doc/failures.rst` ("Coarse span at ff_hot").
-The rows `enable_error` and `restorer_crossover` are the project's own, beside the specification's.
+fine gain and the code step that stopped them, are in `doc/failures.rst` ("Coarse span at ff_hot"),
+with their records in `doc/attempts/`, which `signoff/core.toml` names as the row's
+`out_of_reach`.
+The rows `coarse_step`, `enable_error`, `restorer_crossover` and `source_noise_term` are the
+project's own, beside the specification's. The model's figures come from the `model` testbench at
+each corner, which simulates the same extracted core with the source and the restorer; the phase
+noise is an estimate (`doc/model.rst`). The full table with minimum, typical and maximum, each with
+its view and run, is in the datasheet, `doc/datasheet.rst`.
 
 The same runs print, beside the rows:
 
@@ -88,11 +95,35 @@ sweep in the same CI run (extracted core). A code's live window is where the gai
 and is at least 10 MHz/V (the dashed line): at ss_cold the windows open at 0.36 to 0.39 V, and at
 ff_hot they close at 0.81 to 0.84 V.
 
+![Phase-noise estimate against offset](doc/phase_noise.png)
+
+The model's estimate against offset at the three corners, with its terms at tt (`make phase-noise`,
+model on the extracted core). The source's white noise dominates below about 200 kHz, where the
+reference branch's noise is less filtered, and the stages' white noise above 1 MHz. The tuning
+curves of every code at the three corners are in `doc/tuning_curves.png` (`make tuning-curves`,
+extracted core).
+
 The crossings of the ranges, the transitions while running and the mismatch census are recorded
 in `doc/corners.rst` (`make crossings`, `make transitions`, `make mismatch`, extracted core): every
 row was met at all eight crossings, no transition gave a runt or a missing cycle, and the start-up
-stayed under 0.25 us and the duty within 50.48 to 51.76% over 20 mismatch samples at ss_cold and
-ff_hot.
+stayed under 0.25 us and the duty no further from 50% than 51.76% over 20 mismatch samples at
+ss_cold and ff_hot.
+
+## Release
+
+`signoff run --release` was run on both configurations of this revision's sources, from the
+project's root after `make netlists layout`:
+
+| configuration | last line | what else it printed |
+|---|---|---|
+| `signoff/jinquietring.toml` | SIGNOFF PASS jinquietring: 4 passed; not applicable: logic, liberty, arcs, reference, goals | spec 15 of 15 items passed (1227 s), faults 2 of 2 passed (113 s), rebuilt and lock passed; the stretch rows met, phase_noise_typical at -114.4 dBc/Hz at tt and freq_sigma at 0.0034; 22 min 20 s wall, 157 min of CPU |
+| `signoff/core.toml` | SIGNOFF OPEN core (not signed off): 5 passed; open: spec; not applicable: lef, rebuilt, goals | lvs, pex, drc and faults passed; spec 2 of 3 items passed, with coarse_span unmet at 1.615 (ff_hot) and 1.778 (tt) against 1.8 and "recorded as out of reach" with the three records of `doc/attempts/` |
+
+The coarse span is the one row that stands unmet at a release; its three attempts are described in
+`doc/failures.rst` ("Coarse span at ff_hot"). `signoff/pending` also keeps two items of the
+project's own, which no signoff check judges: the source's current noise budget, missed at every
+corner while its phase-noise row is met, and the off-switch voltage that is measured on the core
+alone because of a probe that signoff cannot resolve inside the whole oscillator.
 
 ## Use
 
@@ -105,6 +136,11 @@ ff_hot.
 | `make crossings` | clock, startup, restorer_loop and tune at the eight crossings of the ranges (`doc/corners.rst`) |
 | `make transitions` | code, EN and VTUNE events while running at the 64 MHz setting at ss_cold and ff_hot (`doc/corners.rst`) |
 | `make mismatch` | start-up and duty under 20 fixed-seed mismatch samples at ss_cold and ff_hot (`doc/corners.rst`) |
+| `make tuning-curves` | frequency against VTUNE at every code at tt, ss_cold and ff_hot, extracted core (`doc/tuning_curves.png`, `doc/tuning_curves.csv`) |
+| `make startup-waveform` | OUT, VRING and TAP from an enable edge at ss_cold, extracted core (`doc/startup_ss_cold.rst`) |
+| `make phase-noise` | the model at tt, ss_cold and ff_hot, every term against offset from 10 kHz to 10 MHz (`doc/phase_noise.png`, `doc/phase_noise.csv`) |
+| `make model-codes` | the model against a transient at codes 0 and 7 and 0.6 V at tt (`doc/model_codes.rst`) |
+| `make attempts` | reruns the recorded sizing attempts at the coarse span from `tb/attempts/` on the schematic core at ff_hot and ss_cold (`doc/attempts/`) |
 | `make sizing CORNER=tt` | reruns the gm/ID, delay and check decks of `tb/sizing/` at a corner (tt, ss_cold, ff_hot, ss_hot, ff_low_hot) |
 
 The project needs `signoff`, the sign-off command installed on the machine, besides ngspice 45,
@@ -199,6 +235,7 @@ operating point, with one ring node held at 0 V for the operating point only.
 | startup | deck `tb/startup.sp`, post `quietring.post` | an enabled reference run, then four enable edges: after a long disable, after EN-low pulses of 30 ns and 300 ns while running, and 4 us after a 1 us supply ramp; for each the start time (first of eight full-swing cycles), the frequency error 2 us after the edge against the reference, and the time to settle within 1% |
 | restorer_loop | deck `tb/restorer_loop.sp` | unity-gain frequency and phase margin of the restorer's self-bias loop, by double injection at the break, output loaded by four inverters |
 | tune | command `quietring.tune` | trim search: every code at 0.3 and 0.9 V, then VTUNE from 0.3 to 0.9 V in 30 mV steps at the chosen code and both neighbours; each code's live window, the 64 MHz setting interpolated on the grid and confirmed by one run, then gain, duty and pushing there, and the largest code step as a share of the fine ranges |
+| model | command `quietring.model` | the frequency and phase-noise model (`doc/model.rst`): its own 64 MHz search from C(v) and at most three transients, the model's frequency against the transient's, every phase-noise term at 1 MHz and the estimate, from small-signal and `.noise` runs at snapshots of the oscillation and two transients for df/dI |
 | core_span (`signoff/core.toml`) | deck `tb/core_span.sp` | the extracted core alone on 200 uA through a real source impedance: f(code 0) / f(code 7) at 0.6 V and the largest voltage across an off bank switch |
 
 Run counts of one `signoff run signoff/jinquietring.toml`, and the wall time of one run in the CI
@@ -227,12 +264,35 @@ is never a switch in the product.
 | patch | what it breaks | caught by |
 |---|---|---|
 | `tests/faults/restorer_feedback.patch` | the restorer's feedback taken from the buffer's middle node, so the self-bias loop latches | `spec:function` (clock swing) in `signoff/jinquietring.toml` |
+| `tests/faults/filter_bypass.patch` | the source's filter bypass driven from delayb, one inverter early in its delay chain, so it shorts the filter resistor while EN is high | `spec:source_noise_term` (the model's source term) in `signoff/jinquietring.toml` |
 | `tests/faults/bank_unit_strap.patch` | one bank unit's strap to its switch left out of `layout/core.py` | lvs in `signoff/core.toml` |
+
+There is no logic block: CODE and EN drive transistor gates directly, so there is no RTL, no flow
+and no logic fault.
+
+## Netlist assembly
+
+`quietring/assemble.py` writes a top-level netlist from `ip/vco.sp` with a chosen view of each
+block, by `.include`: the schematic in `ip/`, or the netlist that `signoff extract` writes for a
+drawn block (`python3 -m quietring.assemble --view jqr_core=extracted --out FILE`). It takes each
+block's ports from the `.subckt` line of the view it includes, compares them with the schematic's
+and with every instance of the block, and stops with a message and a non-zero exit on reordered,
+missing, extra or duplicate ports, a block defined twice, a block with no view, a missing file or
+an instance with the wrong node count. It never falls back to another view. The records of `make
+tuning-curves`, `make startup-waveform`, `make phase-noise` and `make model-codes` run on its
+output, so their extracted figures come through it; `tests/test_assemble.py` runs it on the
+made-up netlists in `tests/cases/assemble/`. signoff's own runs take their netlists from signoff.
 
 ## Documents
 
+- `doc/datasheet.rst`: the reference manual for integration, with every figure's view and run.
+- `doc/model.rst`: the frequency and phase-noise model, its equations and its rows.
 - `doc/design_review.rst`: the review of the plan and of the landed schematic, with the test or run
   that covers each finding.
 - `doc/corners.rst`: the crossings, transitions and mismatch records, with their runs.
+- `doc/tuning_curves.csv`, `doc/startup_ss_cold.rst`, `doc/phase_noise.csv`, `doc/model_codes.rst`:
+  the long records, each written by its make target.
+- `doc/attempts/`: the records of the three sizing attempts at the coarse span, written by `make
+  attempts`.
 - `doc/failures.rst`: the design failures met, with cause and fix.
 - `signoff/pending`: every row not met and every part not built yet, with its reason.
