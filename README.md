@@ -37,8 +37,9 @@ ran `signoff run signoff/core.toml` and `signoff run signoff/jinquietring.toml` 
 test`). "Extracted core" means the drawn jqr_core (ring, varactors and bank), extracted with its
 wiring capacitance (`parasitics = "c"`), inside the schematics of the source, the restorer and the
 fixture's cells, which are not drawn yet. "Core alone" is the extracted core fed by the bench of
-`tb/core_span.sp`. Both configurations ended SIGNOFF OPEN: every failure stands in
-`signoff/pending`. signoff's table of values marks these figures "schematic", and its note on the
+`tb/core_span.sp`. `signoff/jinquietring.toml` ended SIGNOFF PASS, and `signoff/core.toml` ended
+SIGNOFF OPEN on its one failure, the coarse span, which stands in `signoff/pending` and is
+recorded as out of reach. signoff's table of values marks these figures "schematic", and its note on the
 mismatch row says "met on the schematic". The source, the restorer and the fixture's cells do run
 as schematics, but the netlist of each run, read in `cells.spice` of the clock bench's tt run and
 its first mismatch sample, holds the extracted jqr_core, the same as `signoff/core.toml` checks.
@@ -149,11 +150,11 @@ and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs what it can and cal
 `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failure stands in `signoff/pending`, which `make test` prints before the runs.
 
-The whole `.ci/run` on a clean clone with an empty HOME took 16 min 2 s on this machine's 8 cores
-(110 min 50 s of CPU, user plus system, from `time`). A second run, on a later revision that
-changed only documents and comments, printed the same figures and verdicts in 22 min 31 s (159 min
-44 s of CPU): the time of the same runs varies by about a third on this machine, and the 30-minute
-budget holds for both.
+The whole `.ci/run` on a clean clone with an empty HOME took 24 min 54 s on this machine's 8 cores
+(172 min 26 s of CPU, user plus system, from `time`), within the 30-minute budget. The runs before
+the model testbench took 16 to 23 min; the model adds about 2.5 min of ngspice CPU at each corner,
+and as much again in the check of its fault, and the testbenches that run beside it take longer
+for it. The time of the same runs has varied by about a third on this machine.
 
 ## Ports
 
@@ -243,14 +244,15 @@ run above, from its folder's file times (each ngspice runs one thread in its own
 
 | testbench | runs | wall time of one run |
 |---|---|---|
-| clock | 3 corners and 20 mismatch samples at tt | about 40 s |
-| startup | 3 corners, five transients each | about 14 min |
+| clock | 3 corners and 20 mismatch samples at tt | about 70 s |
+| startup | 3 corners, five transients each | about 19 min |
 | restorer_loop | 3 corners | about 1 s |
-| tune | 3 corners, 77 or 78 transients each, two side by side (`JQR_JOBS`, default 2) | about 13 min |
+| tune | 3 corners, 77 or 78 transients each, two side by side (`JQR_JOBS`, default 2) | about 20 min |
+| model | 3 corners, 4 or 5 transients and the small-signal and `.noise` runs each, two side by side (`JQR_JOBS`, default 2), 149 to 168 s of ngspice CPU | about 3 min |
 
-In the same CI run the spec check of this configuration reported 892 s and its fault check (the
-restorer fault) 22 s. `signoff run signoff/core.toml` reported drc 8 s, lvs 1 s, extraction 1 s,
-core_span at three corners 26 s and the layout fault 2 s.
+In the same CI run the spec check of this configuration reported 1300 s and its fault check (the
+restorer fault and the filter bypass fault) 122 s. `signoff run signoff/core.toml` reported drc
+9 s, lvs 2 s, extraction 2 s, core_span at three corners 37 s and the layout fault 3 s.
 
 Waveform measurements are in `quietring/measure.py`. A missing, empty, cut-off or garbled record
 is an error. A complete record without a steady clock gives swing 0 and no frequency. Swing is the
