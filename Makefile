@@ -34,7 +34,7 @@ build/ip/bank.sp: ip/bank.py
 
 # the drawn core: the kit's PCells from KLayout's Python, then the gdstk drawing
 layout:
-	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} layout/pcells.py build/layout/pcells.gds
+	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} layout/pcells.py layout/core.py build/layout/pcells.gds
 	$(PYTHON) layout/core.py build/layout
 
 # latch-up tie distance and the wide-metal spacing rules on the drawn core, after make layout

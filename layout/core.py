@@ -51,6 +51,21 @@ VIA_STACKS = {"via_m1_m2": ("Metal1", "Metal2"),
               "via_m4_m5": ("Metal4", "Metal5")}
 DEVICES = ["stage_pmos", "stage_nmos", "varactor", "keeper", "switch0", "switch1", "switch2"]
 
+# what layout/pcells.py writes for this script: name -> (kit PCell, parameters, lengths in um)
+PCELLS = {
+    "stage_pmos": ("pmos", STAGE_PMOS),
+    "stage_nmos": ("nmos", STAGE_NMOS),
+    "varactor": ("pmos", VARACTOR),
+    "keeper": ("pmos", {"w": KEEPER["w"], "l": KEEPER["l"], "ng": 1}),
+    **{f"switch{bit}": ("nmos", {"w": SWITCH_PER_UNIT * units, "l": SWITCH_L,
+                                 "ng": max(1, math.floor(SWITCH_PER_UNIT * units / SWITCH_FINGER + 0.5))})
+       for bit, units in UNITS_PER_GROUP.items()},
+    "unit": ("cmim", UNIT),
+    **{name: (pcell, {"w": size[0], "l": size[1]}) for name, (pcell, size) in TIES.items()},
+    **{name: ("via_stack", {"b_layer": bottom, "t_layer": top, "vn_columns": 2, "vn_rows": 2})
+       for name, (bottom, top) in VIA_STACKS.items()},
+}
+
 LAYER = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
          "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0),
          "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0),

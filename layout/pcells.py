@@ -10,19 +10,21 @@ sys.path[:0] = [str(KIT), str(KIT / "pycell4klayout-api" / "source" / "python")]
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
-# sizes come from layout/core.py, which this interpreter cannot import (it has no gdstk)
+# sizes come from the drawing script, which this interpreter cannot import (it has no gdstk)
+ALLOWED = {"max": max, "min": min, "int": int, "round": round, "range": range, "sorted": sorted,
+           "math": math}
 
 
-def constants():
-    # the module-level constants of layout/core.py, in order, each from the ones before it
-    tree = ast.parse(Path(__file__).with_name("core.py").read_text())
+def constants(script):
+    # the drawing script's module-level constants, in order, each from the ones before it
+    tree = ast.parse(script.read_text())
     found = {}
     for node in tree.body:
         if isinstance(node, ast.Assign) and len(node.targets) == 1 and isinstance(node.targets[0], ast.Name):
-            expression = compile(ast.Expression(node.value), "core.py", "eval")
+            expression = compile(ast.Expression(node.value), script.name, "eval")
             try:
-                found[node.targets[0].id] = eval(expression, {"__builtins__": {"max": max, "min": min}}, dict(found))
-            except (NameError, TypeError, KeyError):
+                found[node.targets[0].id] = eval(expression, {"__builtins__": ALLOWED, **found})
+            except (NameError, TypeError, KeyError, AttributeError):
                 pass
     return found
 
@@ -31,35 +33,26 @@ def um(value):
     return f"{value:g}u"
 
 
-def requests(sizes):
-    mos = {"stage_pmos": ("pmos", sizes["STAGE_PMOS"]),
-           "stage_nmos": ("nmos", sizes["STAGE_NMOS"]),
-           "varactor": ("pmos", sizes["VARACTOR"]),
-           "keeper": ("pmos", sizes["KEEPER"])}
-    for bit, units in sizes["UNITS_PER_GROUP"].items():
-        width = sizes["SWITCH_PER_UNIT"] * units
-        mos[f"switch{bit}"] = ("nmos", {"w": width, "l": sizes["SWITCH_L"],
-                                        "ng": max(1, math.floor(width / sizes["SWITCH_FINGER"] + 0.5))})
-
+def requests(script):
+    # PCELLS in the script: name -> (kit PCell, parameters); w, l and the like in um as numbers
+    sizes = constants(script)
+    if "PCELLS" not in sizes:
+        raise SystemExit(f"error: {script} defines no PCELLS that can be read without importing it")
     cells = {}
-    for name, (pcell, size) in mos.items():
-        cells[name] = (pcell, {"w": um(size["w"]), "l": um(size["l"]), "ng": int(size.get("ng", 1))})
-    cells["unit"] = ("cmim", {"w": um(sizes["UNIT"]["w"]), "l": um(sizes["UNIT"]["l"])})
-    for name, (pcell, size) in sizes["TIES"].items():
-        cells[name] = (pcell, {"w": um(size[0]), "l": um(size[1])})
-    for name, (bottom, top) in sizes["VIA_STACKS"].items():
-        cells[name] = ("via_stack", {"b_layer": bottom, "t_layer": top, "vn_columns": 2, "vn_rows": 2})
+    for name, (pcell, params) in sizes["PCELLS"].items():
+        cells[name] = (pcell, {key: um(value) if isinstance(value, float) else value
+                               for key, value in params.items()})
     return cells
 
 
-def main(target):
+def main(script, target):
     library = db.Library.library_by_name("SG13_dev")
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("pcells")
 
     # one PCell at a time, each flattened into a plain cell of its own name
-    for name, (pcell, params) in requests(constants()).items():
+    for name, (pcell, params) in requests(script).items():
         declaration = library.layout().pcell_declaration(pcell)
         values = {p.name: p.default for p in declaration.get_parameters()}
         unknown = set(params) - set(values)
@@ -87,4 +80,6 @@ def main(target):
 
 
 if __name__ == "__main__":
-    main(Path(sys.argv[1]) if len(sys.argv) > 1 else Path("build/layout/pcells.gds"))
+    if len(sys.argv) != 3:
+        raise SystemExit("usage: pcells.py SCRIPT TARGET (the drawing script, the GDS to write)")
+    main(Path(sys.argv[1]), Path(sys.argv[2]))
