@@ -1,7 +1,7 @@
 .subckt jqr_isrc IREF EN VRING VDD VSS
 
 * reference branch
-xdiode xref vdiode VDD VDD sg13_lv_pmos w=18u l=1.5u ng=4       ; mirror unit, gm/ID 12 at 10 uA (0.55 uA/um), L from flicker
+xdiode xref vdiode dsrc VDD sg13_lv_pmos w=18u l=1.5u ng=4      ; mirror unit, gm/ID 12 at 10 uA (0.55 uA/um), L from flicker
 xcasref vdiode IREF xref VDD sg13_lv_pmos w=20u l=0.5u ng=5      ; cascode unit, gm/ID 18 at 10 uA (0.48 uA/um)
 xshift vdiode IREF VSS rppd w=1u l=77u                           ; 20 kOhm, 0.2 V puts mirror vsd 60 mV over vdsat, rppd spreads only 10 %
 
@@ -29,8 +29,32 @@ xsharp3p holdb hold VDD VDD sg13_lv_pmos w=1u l=0.13u            ; one stage lat
 xsharp3n holdb hold VSS VSS sg13_lv_nmos w=0.5u l=0.13u          ; as xsharp3p
 
 * 1:20 mirror and cascode
+* source degeneration: one rppd unit under the diode and twenty under the mirror, so the ratio
+* is set by matched units. 52 mV at tt gives gm R of 0.62, which divides the mirror's own noise
+* by 2.6 while the resistors add 4kT/R; more drop would take the cascode under 30 mV at ss, 85 C, 1.08 V
+xdegen dsrc VDD VSS rppd w=2u l=40u                              ; 5.2 kOhm, 52 mV at 10 uA
+xdegen1 msrc VDD VSS rppd w=2u l=40u                             ; as xdegen
+xdegen2 msrc VDD VSS rppd w=2u l=40u                             ; as xdegen
+xdegen3 msrc VDD VSS rppd w=2u l=40u                             ; as xdegen
+xdegen4 msrc VDD VSS rppd w=2u l=40u                             ; as xdegen
+xdegen5 msrc VDD VSS rppd w=2u l=40u                             ; as xdegen
+xdegen6 msrc VDD VSS rppd w=2u l=40u                             ; as xdegen
+xdegen7 msrc VDD VSS rppd w=2u l=40u                             ; as xdegen
+xdegen8 msrc VDD VSS rppd w=2u l=40u                             ; as xdegen
+xdegen9 msrc VDD VSS rppd w=2u l=40u                             ; as xdegen
+xdegen10 msrc VDD VSS rppd w=2u l=40u                            ; as xdegen
+xdegen11 msrc VDD VSS rppd w=2u l=40u                            ; as xdegen
+xdegen12 msrc VDD VSS rppd w=2u l=40u                            ; as xdegen
+xdegen13 msrc VDD VSS rppd w=2u l=40u                            ; as xdegen
+xdegen14 msrc VDD VSS rppd w=2u l=40u                            ; as xdegen
+xdegen15 msrc VDD VSS rppd w=2u l=40u                            ; as xdegen
+xdegen16 msrc VDD VSS rppd w=2u l=40u                            ; as xdegen
+xdegen17 msrc VDD VSS rppd w=2u l=40u                            ; as xdegen
+xdegen18 msrc VDD VSS rppd w=2u l=40u                            ; as xdegen
+xdegen19 msrc VDD VSS rppd w=2u l=40u                            ; as xdegen
+xdegen20 msrc VDD VSS rppd w=2u l=40u                            ; as xdegen
 * fingers stay at 4 to 4.5 um because the model loses current on single fingers much wider than 10 um
-xmirror drain vgate VDD VDD sg13_lv_pmos w=360u l=1.5u ng=80     ; 20 units of xdiode, 540 um2 for 7e-24 A2/Hz flicker at 1 MHz
+xmirror drain vgate msrc VDD sg13_lv_pmos w=360u l=1.5u ng=80    ; 20 units of xdiode, 540 um2 for 7e-24 A2/Hz flicker at 1 MHz
 xcascode VRING vcasc drain VDD sg13_lv_pmos w=400u l=0.5u ng=100 ; 20 units of xcasref, vdsat 0.13 V leaves headroom
 
 * enable
