@@ -14,17 +14,29 @@ spec = $(word $(1),$(corner_$(CORNER)))
 
 SIZING := $(patsubst tb/sizing/%.sp,%,$(wildcard tb/sizing/*.sp))
 
-.PHONY: all run test pytest signoff netlists layout sizing clean $(addprefix sizing-,$(SIZING))
+.PHONY: all setup run trim test pytest signoff netlists layout sizing clean $(addprefix sizing-,$(SIZING))
 
 all: test
 
-# the whole oscillator at typical
-run:
+# what a fresh machine needs before any run: the Python packages, the generated netlist, the layouts
+setup: build/requirements.stamp netlists layout
+
+build/requirements.stamp: requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@mkdir -p build && touch $@
+
+# the quick main job: the clock and the start-up at typical, every drawn block extracted
+run: setup
+	@echo "== clock at tt"
 	signoff sim signoff/jinquietring.toml clock --corner tt --samples 0
+	@echo "== start-up at tt, five transients"
 	signoff sim signoff/jinquietring.toml startup --corner tt --samples 0
+
+# the trim search at typical, about ten minutes
+trim: setup
 	signoff sim signoff/jinquietring.toml tune --corner tt --samples 0
 
-test: netlists layout rules pytest signoff
+test: setup rules pytest signoff
 
 # generated netlists, rebuilt where signoff compares them with the committed copies
 netlists: build/ip/bank.sp
@@ -86,16 +98,24 @@ corners_empty :=
 corners_commas = $(subst $(corners_empty) $(corners_empty),$(strip ,),$(strip $(1)))
 corners_pairs = $(if $(1),$(call corners_commas,$(wordlist 1,2,$(1))) $(call corners_pairs,$(wordlist 3,$(words $(1)),$(1))))
 
-.PHONY: crossings transitions mismatch
+.PHONY: crossings transitions mismatch margins
+
+# the mirror's and cascode's VSD - VDSAT in the whole oscillator at the three corners and every
+# crossing; a drawn source has no device to probe, so this runs on the schematic
+MARGIN_CORNERS ?= tt ss_cold ff_hot $(CROSSINGS)
+margins:
+	@rm -rf $(CORNERS_WORK)/margins; mkdir -p $(CORNERS_WORK)/margins
+	signoff sim $(CORNERS_CONFIG) margins --corner $(call corners_commas,$(MARGIN_CORNERS)) --samples 0 --schematic \
+	  --out $(CORNERS_WORK)/margins -j $(CORNERS_JOBS) 2>&1 | tee $(CORNERS_WORK)/margins.log
 
 # clock, startup and restorer_loop at every crossing, then tune at every crossing, one ngspice a search
 crossings:
 	@rm -rf $(CORNERS_WORK)/crossings; mkdir -p $(CORNERS_WORK)/crossings
-	signoff sim $(CORNERS_CONFIG) clock startup restorer_loop --corner $(call corners_commas,$(CROSSINGS)) --samples 0 $(CORNERS_VIEW) \
+	signoff sim $(CORNERS_CONFIG) clock startup restorer_loop isrc --corner $(call corners_commas,$(CROSSINGS)) --samples 0 $(CORNERS_VIEW) \
 	  --out $(CORNERS_WORK)/crossings/benches -j $(CORNERS_JOBS) 2>&1 | tee $(CORNERS_WORK)/crossings/benches.log
 	JQR_JOBS=1 signoff sim $(CORNERS_CONFIG) tune --corner $(call corners_commas,$(CROSSINGS)) --samples 0 $(CORNERS_VIEW) \
 	  --out $(CORNERS_WORK)/crossings/tune -j $(CORNERS_JOBS) 2>&1 | tee $(CORNERS_WORK)/crossings/tune.log
-	$(PYTHON) -m quietring.transitions table --benches clock,startup,restorer_loop,tune \
+	$(PYTHON) -m quietring.transitions table --benches clock,startup,restorer_loop,isrc,tune \
 	  --where $(call corners_commas,$(CROSSINGS)) $(CORNERS_WORK)/crossings/*.log > $(CORNERS_WORK)/crossings/results.rst
 	@echo "results in $(CORNERS_WORK)/crossings/results.rst"
 
@@ -137,6 +157,12 @@ mismatch: $(SETTING)
 	  --corners $(call corners_commas,$(MISMATCH_CORNERS)) --samples $(SAMPLES) \
 	  $(CORNERS_WORK)/mismatch/*/spec/values.csv > $(CORNERS_WORK)/mismatch/results.rst
 	@echo "results in $(CORNERS_WORK)/mismatch/results.rst"
+
+# the source's output noise at 1 MHz split by device, on its schematic at the three corners
+SOURCE_NOISE_CORNERS ?= tt ss_cold ff_hot
+.PHONY: source-noise
+source-noise:
+	$(foreach corner,$(SOURCE_NOISE_CORNERS),$(PYTHON) -m quietring.noise_split --corner "$(corner) $(corner_$(corner))" &&) true
 
 # tuning curves and the start-up waveform on the extracted core, recorded outside CI into doc/
 RECORDS_WORK := build/records

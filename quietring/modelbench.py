@@ -5,9 +5,7 @@ and .noise runs of the core, the restorer and the source with their nodes held
 at snapshots of the oscillation.
 """
 
-import os
 import re
-import subprocess
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -15,21 +13,17 @@ from pathlib import Path
 
 import numpy as np
 
+from quietring import fixture
+from quietring.fixture import SimulationError
 from quietring.measure import WaveformError, read_wrdata
-from quietring.netlist import NetlistError, read_subcircuits
+from quietring.netlist import NetlistError, flatten, read_subcircuits
 
 ROOT = Path(__file__).resolve().parents[1]
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 RING = ("tap", "n2", "n3", "n4", "n5")
+MOS = ("sg13_lv_pmos", "sg13_lv_nmos")
 STOP = 200e-9
 STEP = 100e-12
 OFFSETS = "dec 10 1e4 1e7"
-# the ring current is the cascode's channel current, which flows one way only
-SOURCE_CURRENT = "@n.xbench.xdut.xsource.xcascode.nsg13_lv_pmos[ids]"
-
-
-class SimulationError(Exception):
-    pass
 
 
 @dataclass(frozen=True)
@@ -67,77 +61,69 @@ def hold_path(node):
     return "tap" if node == "tap" else f"xcore.{node}"
 
 
-# ring transistors of jqr_core
+# devices found by their connections, so that extraction's renumbering and split fingers do not matter
+
+def transistors(netlist, block):
+    """(path, (d, g, s, b), model) of every MOS of a block, hierarchy flattened."""
+    try:
+        subcircuits = read_subcircuits(netlist)
+        leaves = flatten(subcircuits, block)
+    except NetlistError as error:
+        raise SimulationError(f"{netlist}: {error}") from error
+    return [(leaf.path, leaf.nodes, leaf.instance.model) for leaf in leaves
+            if leaf.instance.kind == "x" and leaf.instance.model in MOS]
+
 
 def ring_transistors(netlist):
-    """Ring stage transistors of jqr_core as {node: [(path, model)]}, hierarchy flattened.
+    """Ring stage transistors of jqr_core as {node: [(path, model)]}.
 
     A stage's transistors have their gate on the previous ring node and one
     channel end on their own node; the varactors, whose gates sit on the ring
     nodes with both channel ends on VTUNE, are left out.
     """
-    try:
-        subcircuits = read_subcircuits(netlist)
-    except NetlistError as error:
-        raise SimulationError(str(error)) from error
-    if "jqr_core" not in subcircuits:
-        raise SimulationError(f"{netlist} defines no jqr_core")
-    devices = []
-
-    def flatten(name, mapping, prefix):
-        for instance in subcircuits[name].instances:
-            if instance.kind != "x":
-                continue
-            local = [mapping.get(node, f"{prefix}{node}") for node in instance.nodes]
-            if instance.model in subcircuits:
-                ports = subcircuits[instance.model].ports
-                if len(ports) != len(local):
-                    raise SimulationError(f"{instance.name} in {name} has {len(local)} nodes, "
-                                          f"{instance.model} has {len(ports)} ports")
-                flatten(instance.model, dict(zip(ports, local)), f"{prefix}{instance.name}.")
-            elif instance.model in ("sg13_lv_pmos", "sg13_lv_nmos"):
-                devices.append((f"{prefix}{instance.name}", local, instance.model))
-
-    ports = subcircuits["jqr_core"].ports
-    flatten("jqr_core", {port: port for port in ports}, "")
     previous = {node: RING[index - 1] for index, node in enumerate(RING)}
     stages = {node: [] for node in RING}
-    for path, (drain, gate, source, _), model in devices:
+    for path, (drain, gate, source, _), model in transistors(netlist, "jqr_core"):
         for node in RING:
             if gate == previous[node] and node in (drain, source):
                 stages[node].append((path, model))
     for node, found in stages.items():
         kinds = {model for _, model in found}
-        if kinds != {"sg13_lv_pmos", "sg13_lv_nmos"}:
+        if kinds != set(MOS):
             raise SimulationError(f"stage driving {node} has no {'p' if 'sg13_lv_pmos' not in kinds else 'n'}MOS in {netlist}")
     return stages
 
 
+def feed_transistors(netlist):
+    """Paths of the source's PMOS with a channel end on VRING: every finger of the cascode.
+
+    The ring current is the sum of their channel currents, which flow one way
+    only. The clamp on VRING is an nMOS and carries nothing while enabled.
+    """
+    found = [path for path, (drain, _, source, _), model in transistors(netlist, "jqr_isrc")
+             if model == "sg13_lv_pmos" and "vring" in (drain, source)]
+    if not found:
+        raise SimulationError(f"jqr_isrc in {netlist} has no pMOS on VRING")
+    return found
+
+
 # ngspice runs
 
-class Runner:
+class Simulator:
+    """Run folders under model/, at most jobs ngspice runs at a time."""
+
     def __init__(self, folder, header, netlist, supply, jobs):
         self.folder = Path(folder)
         self.header = header
         self.netlist = netlist
         self.supply = supply
         self.jobs = jobs
-        self.stages = ring_transistors(netlist)
-        self.transients = 0
         self.slots = threading.Semaphore(jobs)
-
-    def spiceinit(self):
-        lines = ["set num_threads=1"]
-        lines += [f"osdi {path}" for path in sorted((KIT / "libs.tech/ngspice/osdi").glob("*.osdi"))]
-        return "\n".join(lines) + "\n"
 
     def run(self, name, deck):
         folder = self.folder / "model" / name
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "run.sp").write_text(deck)
-        (folder / ".spiceinit").write_text(self.spiceinit())
-        with self.slots, open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as errors:
-            status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=errors).returncode
+        with self.slots:
+            status = fixture.run(folder, deck)
         if status != 0:
             raise SimulationError(f"{name}: ngspice exited {status}, see {folder}/run.log")
         return folder
@@ -149,23 +135,23 @@ class Runner:
     def includes(self):
         return f".include {self.header}\n.include {self.netlist}\n"
 
-    # whole oscillator
+
+class OscillatorRuns:
+    """Transients of the whole oscillator in the testbench fixture."""
 
     def transient(self, setting, devices=True):
         vectors = [f"v({core_path(node)})" for node in RING]
-        vectors += ["v(xbench.xdut.vring)", SOURCE_CURRENT,
-                    "v(xbench.xdut.xrestorer.a)", "v(xbench.xdut.xrestorer.fb)"]
+        feed = [f"@n.xbench.xdut.xsource.{path}.nsg13_lv_pmos[ids]" for path in self.feed]
+        vectors += ["v(xbench.xdut.vring)", "v(xbench.xdut.xrestorer.a)", "v(xbench.xdut.xrestorer.fb)"]
         probes = []
         if devices:
             for node in RING:
                 for path, model in self.stages[node]:
                     probes.append((node, model, f"@n.xbench.xdut.xcore.{path}.n{model}[ids]"))
-        saved = vectors + [vector for _, _, vector in probes]
-        code2, code1, code0 = setting.bits(self.supply)
-        deck = TRANSIENT.format(name=setting.name, includes=self.includes(), root=ROOT,
-                                supply=self.supply, code2=code2, code1=code1, code0=code0,
-                                tune=f"{setting.tune:.4f}", reference=setting.reference,
-                                step=STEP, stop=STOP, vectors=" ".join(saved))
+        saved = vectors + feed + [vector for _, _, vector in probes]
+        control = [f"save {' '.join(saved)}", f"tran {STEP} {STOP}", f"wrdata tran.txt {' '.join(saved)}"]
+        deck = fixture.deck(f"model transient {setting.name}", [self.header, self.netlist, ROOT / "ip/vco.sp"],
+                            control, setting.code, setting.tune, supply=self.supply, reference=setting.reference)
         folder = self.run(f"tran_{setting.name}", deck)
         self.transients += 1
         try:
@@ -173,7 +159,7 @@ class Runner:
         except WaveformError as error:
             raise SimulationError(f"{setting.name}: {error}") from error
         record = Transient(setting, columns["time"], np.array([columns[vector] for vector in vectors[:5]]),
-                           columns["v(xbench.xdut.vring)"], columns[SOURCE_CURRENT],
+                           columns["v(xbench.xdut.vring)"], sum(columns[vector] for vector in feed),
                            columns["v(xbench.xdut.xrestorer.a)"], columns["v(xbench.xdut.xrestorer.fb)"])
         if devices:
             # ids is a magnitude, so the sign comes from the node against the rails
@@ -187,7 +173,9 @@ class Runner:
             record.pmos_current, record.nmos_current = np.array(pmos), np.array(nmos)
         return record
 
-    # core and restorer with the ring nodes held
+
+class HeldRuns:
+    """Small-signal and .noise runs of the core and the restorer with the ring nodes held."""
 
     def held_circuit(self, setting, vring, hold_feedback=False):
         code2, code1, code0 = setting.bits(self.supply)
@@ -271,7 +259,9 @@ class Runner:
         return [(folder / f"run{number}_offsets.raw", folder / f"run{number}_carrier.raw")
                 for number in range(len(runs))]
 
-    # source and resistors
+
+class SourceRuns:
+    """The source's output noise and the poly resistors' own noise."""
 
     def source_noise(self, vring, reference=1.0):
         deck = SOURCE.format(includes=self.includes(), supply=self.supply, vring=vring, reference=reference,
@@ -285,6 +275,14 @@ class Runner:
         return {name: (read_echo(folder / "run.log", f"{name}_current"), read_echo(folder / "run.log", f"{name}_noise"))
                 for name in ("rhigh", "rppd")}
 
+
+
+class Runner(OscillatorRuns, HeldRuns, SourceRuns, Simulator):
+    def __init__(self, folder, header, netlist, supply, jobs):
+        super().__init__(folder, header, netlist, supply, jobs)
+        self.stages = ring_transistors(netlist)
+        self.feed = feed_transistors(netlist)
+        self.transients = 0
 
 def read_echo(path, name):
     for line in Path(path).read_text().splitlines():
@@ -344,34 +342,6 @@ def read_noise(path):
         raise SimulationError(f"{path}: the generators do not add up to onoise_spectrum")
     return data[:, 0], total, np.sqrt((data[:, flicker] ** 2).sum(axis=1))
 
-
-TRANSIENT = """model transient {name}
-{includes}.include {root}/ip/vco.sp
-.include {root}/tb/fixture.sp
-
-vdd vdd 0 {supply}
-vload vdd_load 0 {supply}
-ven en_drive 0 {supply}
-vcode2 code2_drive 0 {code2}
-vcode1 code1_drive 0 {code1}
-vcode0 code0_drive 0 {code0}
-vtune vtune_source 0 {tune}
-vreference reference_on 0 {reference}
-
-xbench en_drive code2_drive code1_drive code0_drive vtune_source reference_on out vdd vdd_load 0 jqr_bench
-
-.ic v(xbench.xdut.tap)=0
-.option method=gear reltol=1e-4
-
-.control
-set wr_singlescale
-set wr_vecnames
-save {vectors}
-tran {step} {stop}
-wrdata tran.txt {vectors}
-.endc
-.end
-"""
 
 # the reference as the fixture draws it: an ideal sink with 5 MOhm and 1 pF beside it
 SOURCE = """model source noise

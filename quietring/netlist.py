@@ -324,3 +324,38 @@ def call_errors(subcircuits, instances):
             errors.append(f"{where(instance.file, instance.line)}: {instance.name} has {len(instance.nodes)} "
                           f"nodes, {instance.model} has {len(ports)} ports ({' '.join(ports)})")
     return errors
+
+
+@dataclass(frozen=True)
+class Leaf:
+    path: str
+    nodes: tuple
+    instance: Instance
+
+
+def flatten(subcircuits, top):
+    """Every element below subcircuit top that is not a call of another subcircuit in the netlist.
+
+    Each comes with its dotted instance path and its nodes named as at the top:
+    a port keeps the top's port name, an inner net gets its owner's dotted path.
+    """
+    if top not in subcircuits:
+        raise NetlistError(f"no subcircuit {top}")
+    leaves = []
+
+    def walk(name, mapping, prefix, stack):
+        if name in stack:
+            raise NetlistError(f"subcircuit {name} calls itself through {' -> '.join(stack)}")
+        for instance in subcircuits[name].instances:
+            local = tuple(mapping.get(node, f"{prefix}{node}") for node in instance.nodes)
+            if instance.kind == "x" and instance.model in subcircuits:
+                ports = subcircuits[instance.model].ports
+                if len(ports) != len(local):
+                    raise NetlistError(f"{where(instance.file, instance.line)}: {instance.name} has {len(local)} "
+                                       f"nodes, {instance.model} has {len(ports)} ports")
+                walk(instance.model, dict(zip(ports, local)), f"{prefix}{instance.name}.", stack + (name,))
+            else:
+                leaves.append(Leaf(f"{prefix}{instance.name}", local, instance))
+
+    walk(top, {port: port for port in subcircuits[top].ports}, "", ())
+    return leaves

@@ -19,7 +19,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from quietring import post, trim
+from quietring import fixture, post, trim
 from quietring.assemble import AssemblyError, read_views
 from quietring.measure import WaveformError, clock, read_wrdata, settling, start_time
 
@@ -76,12 +76,6 @@ class Corner:
         ]) + "\n"
 
 
-def spiceinit():
-    lines = ["set num_threads=1"]
-    lines += [f"osdi {path}" for path in sorted((KIT / "libs.tech/ngspice/osdi").glob("*.osdi"))]
-    return "\n".join(lines) + "\n"
-
-
 def view_label(netlist):
     try:
         views = read_views(netlist)
@@ -101,7 +95,7 @@ def simulate(folder, deck):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / "run.sp").write_text(deck)
-    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / ".spiceinit").write_text(fixture.spiceinit())
     started = time.monotonic()
     with open(folder / "run.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
@@ -109,34 +103,9 @@ def simulate(folder, deck):
     return status, time.monotonic() - started
 
 
-def bench_deck(title, corner_file, netlist, code, vtune, control, enable="{vdd}", params=""):
-    bits = [(code >> bit) & 1 for bit in (2, 1, 0)]
-    return f"""{title}
-.include {Path(corner_file).resolve()}
-.include {Path(netlist).resolve()}
-.include {ROOT}/tb/fixture.sp
-{params}
-vdd vdd 0 {{vdd}}
-vload vdd_load 0 {{vdd}}
-ven en_drive 0 {enable}
-vcode2 code2_drive 0 {{{bits[0]}*vdd}}
-vcode1 code1_drive 0 {{{bits[1]}*vdd}}
-vcode0 code0_drive 0 {{{bits[2]}*vdd}}
-vtune vtune_source 0 {vtune:.4f}
-vreference reference_on 0 1
-
-xbench en_drive code2_drive code1_drive code0_drive vtune_source reference_on out vdd vdd_load 0 jqr_bench
-
-.ic v(xbench.xdut.tap)=0
-.option method=gear reltol=1e-4
-
-.control
-set wr_singlescale
-set wr_vecnames
-{control}
-.endc
-.end
-"""
+def bench_deck(title, corner_file, netlist, code, vtune, control, enable=None, params=""):
+    return fixture.deck(title, [Path(corner_file).resolve(), Path(netlist).resolve()], control.splitlines(),
+                        code, vtune, enable=enable, params=params)
 
 
 def command_line(argv):

@@ -7,26 +7,21 @@ pushing at the 64 MHz point interpolated on that grid.
 """
 
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from quietring import trim
+from quietring import fixture, trim
+from quietring.fixture import SimulationError
 from quietring.measure import WaveformError, clock, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 STOP = 250e-9
 STEP = 100e-12
 GAIN_STEP = 0.05
 SUPPLY_LOW, SUPPLY_HIGH = 1.08, 1.32
 JOBS = 2
-
-
-class SimulationError(Exception):
-    pass
 
 
 @dataclass(frozen=True)
@@ -40,65 +35,20 @@ class Setting:
         return f"code{self.code}_tune{self.tune * 1e4:.0f}e-4v_vdd{self.supply * 1000:.0f}mv"
 
 
-DECK = """tune {name}
-.include {header}
-.include {netlist}
-.include {root}/ip/vco.sp
-.include {root}/tb/fixture.sp
-
-vdd vdd 0 {supply}
-vload vdd_load 0 {load_supply}
-ven en_drive 0 {load_supply}
-vcode2 code2_drive 0 {code2}
-vcode1 code1_drive 0 {code1}
-vcode0 code0_drive 0 {code0}
-vtune vtune_source 0 {tune}
-vreference reference_on 0 1
-
-xbench en_drive code2_drive code1_drive code0_drive vtune_source reference_on out vdd vdd_load 0 jqr_bench
-
-.ic v(xbench.xdut.tap)=0
-.option method=gear reltol=1e-4
-
-.control
-set wr_singlescale
-set wr_vecnames
-save v(out)
-tran {step} {stop}
-wrdata out.txt v(out)
-.endc
-.end
-"""
-
-
 class Bench:
     def __init__(self, folder, header, netlist, load_supply, jobs):
         self.folder = Path(folder)
-        self.header = header
-        self.netlist = netlist
+        self.includes = [header, netlist, ROOT / "ip/vco.sp"]
         self.load_supply = load_supply
         self.jobs = jobs
         self.results = {}
 
-    def spiceinit(self):
-        lines = ["set num_threads=1"]
-        lines += [f"osdi {path}" for path in sorted((KIT / "libs.tech/ngspice/osdi").glob("*.osdi"))]
-        return "\n".join(lines) + "\n"
-
     def simulate(self, setting):
         folder = self.folder / "runs" / setting.name
-        folder.mkdir(parents=True, exist_ok=True)
-        bits = [(setting.code >> bit) & 1 for bit in (2, 1, 0)]
-        deck = DECK.format(name=setting.name, header=self.header, netlist=self.netlist, root=ROOT,
-                           supply=setting.supply, load_supply=self.load_supply,
-                           code2=bits[0] * self.load_supply, code1=bits[1] * self.load_supply,
-                           code0=bits[2] * self.load_supply, tune=f"{setting.tune:.4f}",
-                           step=STEP, stop=STOP)
-        (folder / "run.sp").write_text(deck)
-        (folder / ".spiceinit").write_text(self.spiceinit())
-        with open(folder / "run.log", "w") as log:
-            status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT).returncode
+        control = ["save v(out)", f"tran {STEP} {STOP}", "wrdata out.txt v(out)"]
+        deck = fixture.deck(f"tune {setting.name}", self.includes, control, setting.code, setting.tune,
+                            supply=setting.supply, load_supply=self.load_supply)
+        status = fixture.run(folder, deck)
         if status != 0:
             raise SimulationError(f"{setting.name}: ngspice exited {status}, see {folder}/run.log")
         try:

@@ -23,20 +23,12 @@ set wr_singlescale
 set wr_vecnames
 save v(out) i(vdd) v(xbench.xdut.vring) v(xbench.xdut.tap)
 + v(xbench.xdut.xsource.vdiode) v(xbench.xdut.xsource.vgate)
-save @n.xbench.xdut.xsource.xmirror.nsg13_lv_pmos[vds] @n.xbench.xdut.xsource.xmirror.nsg13_lv_pmos[vdss]
-save @n.xbench.xdut.xsource.xcascode.nsg13_lv_pmos[vds] @n.xbench.xdut.xsource.xcascode.nsg13_lv_pmos[vdss]
 tran 100p 500n
 wrdata clock.txt v(out) i(vdd) v(xbench.xdut.vring) v(xbench.xdut.tap)
 
-* source headroom and gate leakage drop, worst over the steady cycles
-let mirror_margin = (@n.xbench.xdut.xsource.xmirror.nsg13_lv_pmos[vds] - @n.xbench.xdut.xsource.xmirror.nsg13_lv_pmos[vdss]) * 1000
-let cascode_margin = (@n.xbench.xdut.xsource.xcascode.nsg13_lv_pmos[vds] - @n.xbench.xdut.xsource.xcascode.nsg13_lv_pmos[vdss]) * 1000
+* gate leakage drop across the filter resistor, worst over the steady cycles
 let leak = abs(v(xbench.xdut.xsource.vdiode) - v(xbench.xdut.xsource.vgate)) * 1000
-meas tran source_mirror_margin_mv min mirror_margin from=300n to=500n
-meas tran source_cascode_margin_mv min cascode_margin from=300n to=500n
 meas tran filter_leak_drop_mv max leak from=300n to=500n
-echo "source_mirror_margin_mv = $&source_mirror_margin_mv"
-echo "source_cascode_margin_mv = $&source_cascode_margin_mv"
 echo "filter_leak_drop_mv = $&filter_leak_drop_mv"
 .endc
 
