@@ -41,17 +41,20 @@ Enable taken at the driver's level
    gave VRING 0.47 to 0.49 V and a full-swing clock. Either change alone was enough (VRING 0.47 V
    with the cutoff moved, 0.47 V with the pass gate moved); both were made.
 
-Source current noise over budget (open)
+Source current noise over budget
    ``make sizing-isrc_op`` gave 6.26e-23 A2/Hz at 1 MHz at tt against the plan's 4e-23 (1.9 dB
-   over), and 6.40e-23 since the filter resistor was halved. The model puts the mirror's own
-   thermal noise alone at 5.7e-23, about 0.9 times 2qI at gm/ID 12. gm/ID 7 would bring that term
-   to about 3.9e-23 but breaks the 0.40 V stack at ss_cold. With df/dI of 0.29 MHz/uA the source
-   term is about -115.7 dBc/Hz, inside the model's -115 dBc/Hz goal. The model bench puts the same
-   6.40e-23 A2/Hz at 1 MHz at tt (source schematic at the extracted core's VRING), with df/dI of
-   0.2415 MHz/uA from two transients, so the source term is -117.3 dBc/Hz, and -117.2 to -117.4
-   across the three corners against the ``source_noise_term`` row's -115 (``signoff sim
-   signoff/jinquietring.toml model``). The budget stays missed, and its row in ``signoff/pending``
-   says so.
+   over), and 6.40e-23 since the filter resistor was halved. The mirror was 94% of it: 43.9 pA^2/Hz
+   of channel noise, 9.4 of gate noise and 6.9 of flicker (``make source-noise``, split in
+   ``doc/source.rst``). gm/ID 7 would have brought the channel term to about 39 pA^2/Hz but broke the
+   0.40 V stack at ss_cold, and the rppd level shift makes any extra mirror overdrive come off the
+   cascode. The source's phase-noise term met its own row (-117.3 dBc/Hz at tt against -115), but
+   the budget stayed missed. Source degeneration by matched rppd units fixed it. Three drops were
+   run on the schematic: 45 mV (units 35 um long) left 41.9 pA^2/Hz at ff_hot (``make
+   sizing-isrc_op CORNER=ff_hot``); 58 mV (45 um) took the cascode's margin to 23.5 mV at ss_hot_low
+   (clock testbench at that crossing); 52 mV (40 um) gives 32.95, 27.86 and 39.54 pA^2/Hz at tt,
+   ss_cold and ff_hot (``tb/isrc.sp``), with least margins of 34 mV for the mirror (ff_hot_low) and
+   31 mV for the cascode (ss_hot_low, ``make margins``). The noise row ``source_noise`` of
+   ``signoff/isrc.toml`` holds it from now on.
 
 Weak filter bypass at ss_cold
    The first bypass, a 4 um PMOS between the diode and the filtered gate, had only 0.54 V of gate

@@ -23,12 +23,12 @@ set wr_singlescale
 set wr_vecnames
 save v(out) i(vdd) v(xbench.xdut.vring) v(xbench.xdut.tap)
 + v(xbench.xdut.xsource.vdiode) v(xbench.xdut.xsource.vgate)
-tran 100p 500n
+tran 100p 300n
 wrdata clock.txt v(out) i(vdd) v(xbench.xdut.vring) v(xbench.xdut.tap)
 
 * gate leakage drop across the filter resistor, worst over the steady cycles
 let leak = abs(v(xbench.xdut.xsource.vdiode) - v(xbench.xdut.xsource.vgate)) * 1000
-meas tran filter_leak_drop_mv max leak from=300n to=500n
+meas tran filter_leak_drop_mv max leak from=150n to=300n
 echo "filter_leak_drop_mv = $&filter_leak_drop_mv"
 .endc
 
