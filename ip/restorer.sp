@@ -19,14 +19,11 @@ XMP1 FB A PS VDD sg13_lv_pmos w=3.2u l=0.13u  ; p/n 1.6 puts trip at vdd/2 at tt
 XMN1 FB A NS VSS sg13_lv_nmos w=2u l=0.13u  ; gain 17 at 42 uA idle (tt), 19 at 5 uA (ss_cold), pole above 200 MHz into 8 fF at every corner
 XMNF NS EN VSS VSS sg13_lv_nmos w=2u l=0.13u  ; footer, same width as XMN1
 XMNP FB ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u  ; holds FB low when disabled, no speed needed
-CA A VSS 2f  ; wire estimate
-CFB FB VSS 2f  ; wire estimate
 .ends jqr_restorer_input
 
 .subckt jqr_restorer_enable EN ENB VDD VSS
 XMP ENB EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u  ; drives two gates, minimum practical size
 XMN ENB EN VSS VSS sg13_lv_nmos w=0.4u l=0.13u  ; as XMP
-CENB ENB VSS 1f  ; wire estimate
 .ends jqr_restorer_enable
 
 .subckt jqr_restorer_buffer FB MID OUT VDD VSS
@@ -34,8 +31,6 @@ XMP2 MID FB VDD VDD sg13_lv_pmos w=0.6u l=0.13u  ; small, to load FB lightly (un
 XMN2 MID FB VSS VSS sg13_lv_nmos w=0.4u l=0.13u  ; as XMP2
 XMP3 OUT MID VDD VDD sg13_lv_pmos w=2u l=0.13u  ; four inv_1 and 20 fF (about 35 fF) with a 200 ps 10-90 edge at tt
 XMN3 OUT MID VSS VSS sg13_lv_nmos w=1.3u l=0.13u  ; as XMP3
-CMID MID VSS 1f  ; wire estimate
-COUT OUT VSS 1f  ; wire estimate inside the block
 .ends jqr_restorer_buffer
 
 .subckt jqr_restorer IN EN OUT VDD VSS
