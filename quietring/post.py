@@ -1,4 +1,4 @@
-"""Figures of the clock and startup testbenches from their wrdata records."""
+"""Figures of the clock, startup and restorer testbenches from their wrdata records."""
 
 import argparse
 import os
@@ -35,6 +35,20 @@ def clock_figures(folder, supply, stop):
     return figures
 
 
+def restorer_figures(folder, supply, stop):
+    columns = read_wrdata(folder / "restorer_duty.txt", stop)
+    if "v(out)" not in columns:
+        raise WaveformError("the restorer record has no v(out) column")
+    result = clock(columns["time"], columns["v(out)"], supply)
+    figures = {"swing_pct": 100 * result.swing / supply}
+    if result.frequency is None:
+        print("note: the output holds no steady clock", file=sys.stderr)
+    else:
+        figures["f_mhz"] = result.frequency / 1e6
+        figures["out_duty_pct"] = 100 * result.duty
+    return figures
+
+
 def reference_frequency(folder, supply, stop):
     columns = read_wrdata(folder / "reference.txt", stop)
     result = clock(columns["time"], columns["v(out)"], supply)
@@ -66,8 +80,8 @@ def startup_figures(folder, supply, stop, enable, label, reference):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of a testbench run.")
-    parser.add_argument("bench", choices=["clock", "startup"])
-    parser.add_argument("--stop", type=float, help="transient stop time of the clock deck")
+    parser.add_argument("bench", choices=["clock", "startup", "restorer"])
+    parser.add_argument("--stop", type=float, help="transient stop time of the clock or restorer deck")
     parser.add_argument("--record", action="append", default=[],
                         help="startup record as NAME:ENABLE:STOP, times in seconds")
     parser.add_argument("--reference", type=float,
@@ -86,6 +100,10 @@ def main(argv=None):
             if arguments.stop is None:
                 raise WaveformError("the clock record needs its stop time")
             figures = list(clock_figures(folder, supply, arguments.stop).items())
+        elif arguments.bench == "restorer":
+            if arguments.stop is None:
+                raise WaveformError("the restorer record needs its stop time")
+            figures = list(restorer_figures(folder, supply, arguments.stop).items())
         else:
             if not arguments.record:
                 raise WaveformError("no startup record named")
