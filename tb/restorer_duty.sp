@@ -33,8 +33,8 @@ set wr_singlescale
 set wr_vecnames
 save v(out)
 * 2 us lets the self-bias settle through the tee's 0.4 MHz pole. At ss_cold, the slowest corner, the
-* duty of the last eight cycles moves by under 0.01 points between 1.5 and 2 us.
-tran 10p 2u 1.4u 20p
+* duty of the last eight cycles moves by under 0.01 points between 1.5 and 2 us, both in the record.
+tran 10p 2u 1.3u 20p
 wrdata restorer_duty.txt v(out)
 .endc
 
