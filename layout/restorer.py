@@ -95,7 +95,7 @@ def draw_strip(d, devices):
     d.box("metal1", left, vss[0], right, vss[1])
     d.box("nwell", left - 0.3, VDD_TIE_Y - 0.24, right + 0.3, P_TOP + 0.31)
 
-    # devices, pMOS tops and nMOS bottoms on the gap; sources to their rails, drains across the gap
+    # devices around the gap, sources out to their rails, shared drains across the gap
     strips, gates = {}, {}
     for index, (pmos, pnets, nmos, nnets) in enumerate(COLUMNS):
         x = STRIP_X + index * COLUMN_PITCH
@@ -169,7 +169,7 @@ def draw_strip(d, devices):
     label(d, "metal1", "OUT", drain(5, "OUT"), (P_TOP + N_BOTTOM) / 2)
 
     # where the tee's far end can land: the first inverter's output and the buffer's middle node
-    return {"FB": (fb_x, high), "MID": (drain(4, "MID"), high)}, (left, right, vss)
+    return {"FB": (fb_x, high), "MID": (drain(4, "MID"), high)}, vss
 
 
 def draw_restorer(pcells_path, target):
@@ -184,9 +184,9 @@ def draw_restorer(pcells_path, target):
 
     top = gdstk.Cell("jqr_restorer")
     d = Drawing(top, cells)
-    drops, (strip_left, strip_right, vss) = draw_strip(d, devices)
+    drops, vss = draw_strip(d, devices)
 
-    # tee: six equal segments side by side, joined end to end; T, the lower ends and the upper ends
+    # tee: six equal segments side by side, in series through bars at alternate ends
     heads = []
     for index in range(SEGMENTS):
         x = index * SEGMENT_PITCH
