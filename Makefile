@@ -36,11 +36,14 @@ build/ip/bank.sp: ip/bank.py
 layout:
 	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} layout/pcells.py layout/core.py build/layout/pcells.gds
 	$(PYTHON) layout/core.py build/layout
+	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} layout/pcells.py layout/isrc.py build/layout/pcells_isrc.gds
+	$(PYTHON) layout/isrc.py build/layout
 
 # latch-up tie distance and the wide-metal spacing rules on the drawn core, after make layout
 .PHONY: rules
 rules:
 	$(PYTHON) layout/rules.py build/layout/jqr_core.gds jqr_core --absent TopMetal2
+	$(PYTHON) layout/rules.py build/layout/jqr_isrc.gds jqr_isrc --absent TopMetal2
 
 pytest:
 	$(PYTHON) -m pytest -q tests

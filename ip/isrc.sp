@@ -68,14 +68,4 @@ xinvp enb EN VDD VDD sg13_lv_pmos w=1u l=0.13u                   ; minimum inver
 xinvn enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u                 ; minimum inverter
 xinv2p eni enb VDD VDD sg13_lv_pmos w=1u l=0.13u                 ; minimum inverter, full-swing enable at VDD
 xinv2n eni enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u               ; minimum inverter
-
-* wire load estimates
-cwire_vgate vgate VSS 50f
-cwire_drain drain VSS 50f
-cwire_vcasc vcasc VSS 30f
-cwire_eni eni VSS 2f
-cwire_vdiode vdiode VSS 20f
-cwire_hold hold VSS 10f
-cwire_holdb holdb VSS 5f
-cwire_delay delay VSS 10f
 .ends jqr_isrc

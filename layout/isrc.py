@@ -81,6 +81,9 @@ DEGEN_PITCH = 3.0
 DEGEN_Y = 34.0
 ROW_CENTRE = WIDTH / 2
 DSRC_VIA_Y = 76.0
+VDIODE_Y = 78.2
+VDIODE_TOP_Y = 93.5
+IREF_ROW_Y = 94.5
 
 # mirror and cascode rows, each with the diode's unit in the middle and a dummy at each end
 ROW_UNITS = UNITS + 3
@@ -400,12 +403,163 @@ def draw_degeneration(d):
     return x
 
 
+def row_x(pitch, width, index):
+    return ROW_CENTRE - (ROW_UNITS // 2) * pitch - width / 2 + index * pitch
+
+
+def role(index):
+    if index in (0, ROW_UNITS - 1):
+        return "dummy"
+    return "diode" if index == ROW_UNITS // 2 else "mirror"
+
+
+def draw_mirror(d, unit, dsrc_x):
+    gate_y = None
+    for index in range(ROW_UNITS):
+        x = row_x(MIRROR_PITCH, unit.width, index)
+        d.place("mirror_unit", x, MIRROR_Y)
+        gates, gate_y = gate_bar(d, unit, x, MIRROR_Y - 1.1, MIRROR_Y - 0.18)
+        sources, drains = unit.sources(x), unit.drains(x)
+        kind = role(index)
+        if kind == "dummy":
+            for strip in sources + drains:
+                d.box("metal1", strip - 0.08, gate_y, strip + 0.08, ROW_TIE_Y + 0.5)
+            continue
+
+        # sources and drains on Metal2 bars; a mirror unit's bars drop to the row's Metal3 buses
+        source_net, drain_net = ("msrc", "drain") if kind == "mirror" else ("dsrc", "xref")
+        strip_bar(d, source_net, sources, MIRROR_Y + 1.0)
+        strip_bar(d, drain_net, drains, MIRROR_Y + 3.5)
+        if kind == "mirror":
+            for gx in gates[0::3]:
+                d.cut("via2", gx, MIRROR_Y + 1.0)
+            for gx in gates[1:3]:
+                d.cut("via2", gx, MIRROR_Y + 3.5)
+            for strip in drains:
+                d.via("vgate", strip, gate_y, "metal1", "metal3")
+        else:
+            # the diode's gate goes down on Metal2 under the vgate bus to its riser
+            x_riser = RISER["vdiode_rows"]
+            d.via("vdiode", x_riser, gate_y, "metal1", "metal2")
+            d.line("metal2", "vdiode", [(x_riser, gate_y), (x_riser, VDIODE_Y)])
+            d.via("vdiode", x_riser, VDIODE_Y, "metal2", "metal4")
+            d.line("metal2", "dsrc", [(dsrc_x, DSRC_VIA_Y), (dsrc_x, MIRROR_Y + 1.0)])
+
+    first = row_x(MIRROR_PITCH, unit.width, 1)
+    last = row_x(MIRROR_PITCH, unit.width, ROW_UNITS - 2) + unit.width
+    d.line("metal3", "vgate", [(RISER["vgate_filter"], gate_y), (last, gate_y)])
+    d.line("metal3", "msrc", [(first, MIRROR_Y + 1.0), (last, MIRROR_Y + 1.0)])
+    d.line("metal3", "drain", [(first, MIRROR_Y + 3.5), (last, MIRROR_Y + 3.5)])
+    d.line("metal3", "vdiode", [(RISER["vdiode_rows"], VDIODE_Y), (RISER["vdiode_filter"], VDIODE_Y)])
+    return gate_y
+
+
+def draw_cascode(d, unit, mirror_unit):
+    gate_y = None
+    xref_x = None
+    for index in range(ROW_UNITS):
+        x = row_x(CASCODE_PITCH, unit.width, index)
+        d.place("cascode_unit", x, CASCODE_Y)
+        gates, gate_y = gate_bar(d, unit, x, CASCODE_Y + unit.height + 0.18, CASCODE_Y + unit.height + 1.0)
+        sources, drains = unit.sources(x), unit.drains(x)
+        kind = role(index)
+        if kind == "dummy":
+            for strip in sources + drains:
+                d.box("metal1", strip - 0.08, ROW_TIE_Y + 0.5, strip + 0.08, gate_y)
+            continue
+
+        source_net, drain_net = ("drain", "VRING") if kind == "mirror" else ("xref", "vdiode")
+        strip_bar(d, source_net, sources, CASCODE_Y + 1.0)
+        strip_bar(d, drain_net, drains, CASCODE_Y + 3.0)
+        middle = x + unit.width / 2
+        if kind == "mirror":
+            for strip in drains[:2]:
+                d.cut("via2", strip, CASCODE_Y + 1.0)
+            for strip in sources[1:]:
+                d.cut("via2", strip, CASCODE_Y + 3.0)
+            for strip in (drains[0], sources[2]):
+                d.via("vcasc", strip, gate_y, "metal1", "metal3")
+            d.line("metal3", "drain", [(middle, MIRROR_Y + 3.5), (middle, CASCODE_Y + 1.0)])
+        else:
+            # the reference unit: gate up to IREF, drains up to the vdiode riser, sources down to xref
+            gate_x = drains[0]
+            d.via("IREF", gate_x, gate_y, "metal1", "metal2")
+            d.line("metal2", "IREF", [(gate_x, gate_y), (gate_x, IREF_ROW_Y)])
+            d.via("IREF", gate_x, IREF_ROW_Y, "metal2", "metal3")
+            d.line("metal3", "IREF", [(RISER["IREF"], IREF_ROW_Y), (gate_x, IREF_ROW_Y)])
+            d.via("IREF", RISER["IREF"], IREF_ROW_Y, "metal3", "metal4")
+            x_riser = RISER["vdiode_rows"]
+            d.line("metal2", "vdiode", [(x_riser, CASCODE_Y + 3.0), (x_riser, VDIODE_TOP_Y)])
+            d.via("vdiode", x_riser, VDIODE_TOP_Y, "metal2", "metal4")
+            xref_x = middle
+
+    # the reference unit's sources meet the diode's drains
+    d.line("metal2", "xref", [(xref_x, MIRROR_Y + 3.5), (xref_x, CASCODE_Y + 1.0)])
+
+    first = row_x(CASCODE_PITCH, unit.width, 1)
+    last = row_x(CASCODE_PITCH, unit.width, ROW_UNITS - 2) + unit.width
+    d.line("metal3", "drain", [(first, CASCODE_Y + 1.0), (last, CASCODE_Y + 1.0)])
+    d.line("metal3", "VRING", [(RISER["VRING"] - VRING_WIDTH / 2, CASCODE_Y + 3.0), (last, CASCODE_Y + 3.0)],
+           width=1.2)
+    d.line("metal3", "vcasc", [(RISER["vcasc"], gate_y), (last, gate_y)])
+
+    # n-tap between the rows, on VDD up to the sheet at both ends; one well over both rows
+    mirror_left = row_x(MIRROR_PITCH, mirror_unit.width, 0)
+    mirror_right = row_x(MIRROR_PITCH, mirror_unit.width, ROW_UNITS - 1) + mirror_unit.width
+    d.place("row_tie", mirror_left, ROW_TIE_Y)
+    d.box("metal1", 3.0, ROW_TIE_Y + 0.03, WIDTH - 3.0, ROW_TIE_Y + 0.97)
+    for x in (3.0, WIDTH - 3.0):
+        d.place("via_m1_m5", x, ROW_TIE_Y + 0.5)
+    d.box("nwell", mirror_left - 0.5, MIRROR_Y - 0.31, mirror_right + 0.5, CASCODE_Y + unit.height + 0.31)
+    return gate_y
+
+
 def draw_tracks(d, pins, ends):
     # each net's track over its pins, out to where it leaves the band
     for net, xs in pins.items():
         xs = xs + ends.get(net, [])
         if len(xs) > 1:
             d.line("metal2", net, [(min(xs), TRACK[net]), (max(xs), TRACK[net])], width=0.28)
+
+
+def draw_risers(d, ends, vgate_y, vcasc_y):
+    spans = {"vgate_filter": (ends["vgate_filter"][1], vgate_y),
+             "vgate": (BYPASS_Y + 1.0, vgate_y),
+             "delayr": (TRACK["delayr"], ends["delayr"][1]),
+             "delay": (TRACK["delay"], ends["delay"][1]),
+             "vcasc": (TRACK["vcasc"], vcasc_y),
+             "IREF": (IREF_Y, IREF_ROW_Y),
+             "msrc_left": (DEGEN_Y + DEGEN["l"] + 0.28, MIRROR_Y + 1.0),
+             "msrc_right": (DEGEN_Y + DEGEN["l"] + 0.28, MIRROR_Y + 1.0),
+             "vdiode": (BYPASS_Y + 3.0, VDIODE_Y),
+             "vdiode_filter": (ends["vdiode_filter"][1], VDIODE_Y),
+             "vdiode_rows": (VDIODE_Y, VDIODE_TOP_Y)}
+    for riser, (y0, y1) in spans.items():
+        d.line("metal4", riser.split("_")[0], [(RISER[riser], y0), (RISER[riser], y1)])
+    for riser, y in (("vgate_filter", vgate_y), ("vgate", vgate_y), ("vcasc", vcasc_y),
+                     ("msrc_left", MIRROR_Y + 1.0), ("msrc_right", MIRROR_Y + 1.0),
+                     ("vdiode", VDIODE_Y), ("vdiode_filter", VDIODE_Y)):
+        d.via(riser.split("_")[0], RISER[riser], y, "metal3", "metal4")
+
+    # VRING leaves the cascode row on a wide Metal4 strap, which also takes the clamp
+    x = RISER["VRING"]
+    top = CASCODE_Y + 3.0
+    d.line("metal4", "VRING", [(x, TRACK["VRING"]), (x, top)], width=VRING_WIDTH)
+    for layer in ("metal2", "metal3"):
+        d.line(layer, "VRING", [(x - 0.6, TRACK["VRING"]), (x + 0.6, TRACK["VRING"])])
+    for offset in (-0.6, 0.0, 0.6):
+        d.cut("via2", x + offset, TRACK["VRING"])
+        d.cut("via3", x + offset, TRACK["VRING"])
+        for row in (-0.3, 0.3):
+            d.cut("via3", x + offset, top + row)
+
+
+def draw_labels(d):
+    d.label("metal2", "EN", 1.2, TRACK["EN"])
+    d.label("metal1", "VSS", WIDTH / 2, VSS_Y + 0.39)
+    d.label("metal5", "VDD", WIDTH / 2, SHEET_TOP - 20.0)
+    d.label("metal4", "IREF", RISER["IREF"], 60.0)
+    d.label("metal4", "VRING", RISER["VRING"], 60.0)
 
 
 def draw_isrc(pcells_path, target):
@@ -423,11 +577,15 @@ def draw_isrc(pcells_path, target):
     draw_bypass(d, devices, pins)
     ends = draw_lanes(d)
     dsrc_x = draw_degeneration(d)
-    exits = {"delay": [RISER["delay"], DELAY_DROP_X], "delayr": [RISER["delayr"]], "vcasc": [RISER["vcasc"]],
+    vgate_y = draw_mirror(d, devices["mirror_unit"], dsrc_x)
+    vcasc_y = draw_cascode(d, devices["cascode_unit"], devices["mirror_unit"])
+    exits = {"EN": [1.0], "delay": [RISER["delay"], DELAY_DROP_X], "delayr": [RISER["delayr"]], "vcasc": [RISER["vcasc"]],
              "VRING": [RISER["VRING"]]}
     for net in ("delay", "delayr", "vcasc"):
         d.via(net, RISER[net], TRACK[net], "metal2", "metal4")
     draw_tracks(d, pins, exits)
+    draw_risers(d, ends, vgate_y, vcasc_y)
+    draw_labels(d)
     d.check_nets()
 
     output = gdstk.Library("jqr_isrc", unit=1e-6, precision=1e-9)
