@@ -156,6 +156,9 @@ class Layout(Drawing):
         for lower, upper in zip(METALS[first:last], METALS[first + 1:last + 1]):
             self.cut(VIAS[lower, upper], x, y)
 
+    def implant(self, x0, y0, x1, y1):
+        self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=14, datatype=0))
+
     def label(self, layer, text, x, y):
         layer, texttype = LABEL[layer]
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer, texttype=texttype))
@@ -183,10 +186,9 @@ def draw_caps(d):
     for points in ([(x0, y0), (x1, y0)], [(x0, y0), (x0, y1)], [(x1, y0), (x1, y1)]):
         d.wire("topmetal1", points, width=2.0)
 
-    # VDD sheet on Metal5 over the array and the bands right of it, with a hole for the vgate drop
-    sheet = [gdstk.rectangle((CAP_X - 0.6, CAP_Y - 0.6), (CAP_X + CAP_PITCH + FILTER_CAP["w"] + 0.6, SHEET_TOP)),
-             gdstk.rectangle((CAP_X + CAP_PITCH + FILTER_CAP["w"], DELAY_CAP_Y + DELAY_CAP["l"] + 2.5),
-                             (WIDTH - 0.4, SHEET_TOP))]
+    # VDD sheet on Metal5 over the array, with a hole for the vgate drop; it stays over the MIMs,
+    # because Metal5 wider than 30 um elsewhere would need slits
+    sheet = [gdstk.rectangle((CAP_X - 0.6, CAP_Y - 0.6), (CAP_X + CAP_PITCH + FILTER_CAP["w"] + 0.6, SHEET_TOP))]
     hole = gdstk.rectangle((DROP[0] - 1.4, DROP[1] - 1.4), (DROP[0] + 1.4, DROP[1] + 1.4))
     for polygon in gdstk.boolean(sheet, hole, "not", layer=67, datatype=0):
         d.cell.add(polygon)
@@ -284,7 +286,7 @@ def draw_logic(d, devices):
 
 def gate_bar(d, device, x, y0, y1):
     # poly bar joining every finger beyond the channel ends, contacted once per finger
-    first, last = x + device.fingers[0][0], x + device.fingers[-1][1]
+    first, last = x + device.fingers[0][0] - 0.15, x + device.fingers[-1][1] + 0.15
     d.box("poly", first, y0, last, y1)
     middle = (y0 + y1) / 2
     xs = [x + (a + b) / 2 for a, b in device.fingers]
@@ -507,10 +509,14 @@ def draw_cascode(d, unit, mirror_unit):
     mirror_left = row_x(MIRROR_PITCH, mirror_unit.width, 0)
     mirror_right = row_x(MIRROR_PITCH, mirror_unit.width, ROW_UNITS - 1) + mirror_unit.width
     d.place("row_tie", mirror_left, ROW_TIE_Y)
-    d.box("metal1", 3.0, ROW_TIE_Y + 0.03, WIDTH - 3.0, ROW_TIE_Y + 0.97)
-    for x in (3.0, WIDTH - 3.0):
-        d.place("via_m1_m5", x, ROW_TIE_Y + 0.5)
+    d.box("metal1", 3.0, ROW_TIE_Y + 0.03, mirror_right - 0.23, ROW_TIE_Y + 0.97)
+    d.place("via_m1_m5", 3.0, ROW_TIE_Y + 0.5)
     d.box("nwell", mirror_left - 0.5, MIRROR_Y - 0.31, mirror_right + 0.5, CASCODE_Y + unit.height + 0.31)
+
+    # one pSD over each row, so that the units' own implants leave no narrow gaps
+    d.implant(mirror_left - 0.18, MIRROR_Y - 0.3, mirror_right + 0.18, MIRROR_Y + mirror_unit.height + 0.3)
+    d.implant(row_x(CASCODE_PITCH, unit.width, 0) - 0.18, CASCODE_Y - 0.3,
+          row_x(CASCODE_PITCH, unit.width, ROW_UNITS - 1) + unit.width + 0.18, CASCODE_Y + unit.height + 0.3)
     return gate_y
 
 
@@ -519,7 +525,7 @@ def draw_tracks(d, pins, ends):
     for net, xs in pins.items():
         xs = xs + ends.get(net, [])
         if len(xs) > 1:
-            d.line("metal2", net, [(min(xs), TRACK[net]), (max(xs), TRACK[net])], width=0.28)
+            d.line("metal2", net, [(min(xs) - 0.1, TRACK[net]), (max(xs) + 0.1, TRACK[net])], width=0.28)
 
 
 def draw_risers(d, ends, vgate_y, vcasc_y):
