@@ -30,10 +30,11 @@ UNITS = 20
 # the delay resistor as two equal straight segments in series
 DELAY_SEGMENT = {"w": DELAY_R["w"], "l": DELAY_R["l"] / 2}
 
-# floorplan (um): everything sits under the filter's 2 x 2 MIM array and the delay MIM beside it;
-# bands from the bottom are the logic with the bypass, the resistor lanes, the degeneration array,
-# the mirror row and the cascode row
+# floorplan (um): everything sits under the filter's 2 x 2 MIM array and the delay MIM beside it.
+# The bands from the bottom are the logic with the bypass, the resistor lanes, the degeneration
+# array, the mirror row and the cascode row.
 WIDTH = 206.0
+AREA_BUDGET = 35000.0
 CAP_PITCH = 79.0
 CAP_X = 1.0
 CAP_Y = 1.0
@@ -92,6 +93,7 @@ MIRROR_Y = 80.0
 CASCODE_PITCH = 5.3
 CASCODE_Y = 87.6
 ROW_TIE_Y = 85.6
+MIRROR_ACTIV = 7.82
 
 # long vertical wires on Metal4 (x)
 RISER = {"vgate_filter": 0.72, "delayr": 12.72, "delay": 14.72, "VRING": 36.5, "vcasc": 40.0,
@@ -118,7 +120,7 @@ PCELLS = {
     "logic_vss_tie": ("ptap1", {"w": TIE_LENGTH["logic_vss_tie"], "l": 0.78}),
     "logic_vdd_tie": ("ntap1", {"w": TIE_LENGTH["logic_vdd_tie"], "l": 1.0}),
     "bypass_tie": ("ntap1", {"w": TIE_LENGTH["bypass_tie"], "l": 1.0}),
-    "row_tie": ("ntap1", {"w": (ROW_UNITS - 1) * MIRROR_PITCH + 7.82, "l": 1.0}),
+    "row_tie": ("ntap1", {"w": (ROW_UNITS - 1) * MIRROR_PITCH + MIRROR_ACTIV, "l": 1.0}),
     "via_m1_m5": ("via_stack", {"b_layer": "Metal1", "t_layer": "Metal5", "vn_columns": 2, "vn_rows": 2}),
 }
 
@@ -585,8 +587,8 @@ def draw_isrc(pcells_path, target):
     dsrc_x = draw_degeneration(d)
     vgate_y = draw_mirror(d, devices["mirror_unit"], dsrc_x)
     vcasc_y = draw_cascode(d, devices["cascode_unit"], devices["mirror_unit"])
-    exits = {"EN": [1.0], "delay": [RISER["delay"], DELAY_DROP_X], "delayr": [RISER["delayr"]], "vcasc": [RISER["vcasc"]],
-             "VRING": [RISER["VRING"]]}
+    exits = {"EN": [1.0], "delay": [RISER["delay"], DELAY_DROP_X], "delayr": [RISER["delayr"]],
+             "vcasc": [RISER["vcasc"]], "VRING": [RISER["VRING"]]}
     for net in ("delay", "delayr", "vcasc"):
         d.via(net, RISER[net], TRACK[net], "metal2", "metal4")
     draw_tracks(d, pins, exits)
@@ -600,7 +602,10 @@ def draw_isrc(pcells_path, target):
     output.write_gds(str(target))
 
     (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"wrote {target}: {x1 - x0:.2f} um x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+    area = (x1 - x0) * (y1 - y0)
+    print(f"wrote {target}: {x1 - x0:.2f} um x {y1 - y0:.2f} um, {area:.0f} um2")
+    if area > AREA_BUDGET:
+        raise SystemExit(f"error: the source takes {area:.0f} um2, over its {AREA_BUDGET:.0f} um2")
 
 
 if __name__ == "__main__":
