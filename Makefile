@@ -19,7 +19,7 @@ SIZING := $(patsubst tb/sizing/%.sp,%,$(wildcard tb/sizing/*.sp))
 all: test
 
 # what a fresh machine needs before any run: the Python packages, the generated netlist, the layouts
-setup: build/requirements.stamp netlists layout
+setup: build/requirements.stamp netlists layout merged
 
 build/requirements.stamp: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -44,7 +44,7 @@ netlists: build/ip/bank.sp
 build/ip/bank.sp: ip/bank.py
 	$(PYTHON) ip/bank.py $@
 
-# the drawn core: the kit's PCells from KLayout's Python, then the gdstk drawing
+# the drawn blocks: each script's kit PCells from KLayout's Python, then its gdstk drawing
 layout:
 	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} layout/pcells.py layout/core.py build/layout/pcells.gds
 	$(PYTHON) layout/core.py build/layout
@@ -53,7 +53,14 @@ layout:
 	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} layout/pcells.py layout/isrc.py build/layout/pcells_isrc.gds
 	$(PYTHON) layout/isrc.py build/layout
 
-# latch-up tie distance and the wide-metal spacing rules on the drawn core, after make layout
+# the drawn source as Magic extracts it, then its fingers merged back into one device each, which
+# the sign-off simulates (quietring/merge.py); kept out of make layout, whose faults break the match
+.PHONY: merged
+merged:
+	signoff extract signoff/isrc.toml jqr_isrc
+	$(PYTHON) -m quietring.merge build/extracted/jqr_isrc.spice build/merged/jqr_isrc.spice
+
+# latch-up tie distance and the wide-metal spacing rules on every drawn block, after make layout
 .PHONY: rules
 rules:
 	$(PYTHON) layout/rules.py build/layout/jqr_core.gds jqr_core --absent TopMetal2

@@ -5,7 +5,8 @@ The plan was reviewed before any design work by reviewers who had no part in it,
 cases by hand against the specification and the kit. A second reading of the plan and the
 specification added two cases (R2.1 and R2.2), and a review of the landed schematic, with short
 decks of the reviewer's own at ss_cold, tt and ff_hot, found four places where a row passed on a figure
-that did not measure what it named (R3.1 to R3.4). Every finding below was fixed in the plan or the
+that did not measure what it named (R3.1 to R3.4). A reading of the plan for the drawn source and
+restorer against the landed project found nine more (R4.1 to R4.9). Every finding below was fixed in the plan or the
 circuit, and no limit was eased. The last column names the test or run that covers the finding; a
 finding whose test comes with a later part says so.
 
@@ -161,7 +162,7 @@ Serious findings
        inverter output. The input sees 130 kOhm at the signal, and the loop crosses over at 3.7,
        5.2 and 8.1 MHz at ss_cold, tt and ff_hot with 67.0, 69.7 and 71.4 degrees of margin.
      - Project row ``restorer_crossover`` (at most 12.8 MHz) beside ``restorer_stability`` at every
-       corner; ``tb/restorer_loop.sp`` fails when it finds no crossing. The restorer feedback fault
+       corner; the restorer_loop testbench fails when it finds no crossing. The restorer feedback fault
        still latches the output (held at VDD, swing 0 at every corner) and is caught by
        ``spec:function``.
 
@@ -215,3 +216,97 @@ Minor findings
        depletion at this bias, with 600 kOhm of rhigh (1.2 MOhm in the plan, halved for the
        leakage tail of R3.2).
      - No check yet. The area is counted when the source is drawn.
+
+Drawing the source and the restorer
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R4.1
+     - Extraction renumbers devices and splits every finger into a device of its own, so the clock
+       testbench's probes of the mirror's and cascode's ``[vds]`` and ``[vdss]`` and the model's
+       ring current, read as the cascode's ``[ids]``, stop the run once the source is drawn and
+       void function, power, freq_sigma and every model row.
+     - serious
+     - No testbench reads a device of a drawn block by name. The model sums the channel currents
+       of the source's pMOS with a channel end on VRING, found by their connections
+       (``quietring.modelbench.feed_transistors``). The source's headroom is measured at its port
+       as output compliance by ``tb/isrc.sp``, and the device margins stay on the schematic
+       (``make margins``, ``make sizing-isrc_op``).
+     - Every model row at the three corners on the drawn source (CI); ``tests/test_fixture.py``
+       (cascode fingers found, none found); ``doc/source.rst``.
+   * - R4.2
+     - A net inside a sub-instance of a drawn block resolves only with that block at the deck's
+       top (``v(xdut.xcore.xbank.p11)`` fails), and the restorer has sub-instances.
+     - minor
+     - Testbenches of the whole oscillator probe only nets of a drawn block's own level (VRING,
+       TAP, the restorer's A and FB, the source's vdiode and vgate). The restorer's own testbench
+       instantiates it at the deck's top.
+     - The clock and model testbenches on three drawn leaves (CI); ``tool_nested_probe`` in
+       ``signoff/pending`` for the off-switch voltage.
+   * - R4.3
+     - ``tb/restorer_loop.sp`` opened the loop by instantiating the restorer's sub-blocks, so on a
+       drawn restorer it would still have run the schematic, without its wire loads.
+     - serious
+     - The restorer_loop testbench is a command (``quietring/restorer_loop.py``) that flattens
+       whatever view signoff supplies, finds the one rhigh with a terminal on FB and opens the loop
+       there.
+     - ``restorer_stability`` and ``restorer_crossover`` on the extracted restorer (CI);
+       ``tests/test_restorer_loop.py`` (schematic, flat extraction, no tee end, two on FB).
+   * - R4.4
+     - The filter bypass and restorer feedback patches edited the schematics only, and a drawn
+       block is simulated from its layout, so neither slip would have reached the simulation.
+     - serious
+     - Each patch edits the schematic and the layout script alike, and its fault is rebuilt by
+       ``make layout`` (the bypass fault by ``make layout merged``), so the patched copy still
+       passes lvs and fails its row.
+     - The faults check of ``signoff/jinquietring.toml`` (CI).
+   * - R4.5
+     - The startup testbench ran five transients in one deck, about 19 minutes a corner in CI, and
+       drawing the source roughly doubles the MOS count of every transient of the whole
+       oscillator.
+     - serious
+     - The startup testbench is a command (``quietring/startup.py``) that runs each enable edge in a
+       run folder of its own, ``JQR_JOBS`` at a time. The drawn source is simulated from its
+       extraction with each device's fingers merged back into one device
+       (``quietring/merge.py``), which keeps Magic's wiring capacitance: at tt the clock testbench
+       gave 60.340 MHz against 60.338 MHz from Magic's netlist, in 21 s of CPU instead of 35 s.
+       The clock transient is 300 ns.
+     - Run times of the startup testbench in the README; ``tests/test_merge.py``.
+   * - R4.6
+     - The source's output noise (64 pA^2/Hz at 1 MHz at tt, 71 at ff_hot) missed the
+       architecture's 40, and the least margins were 34 mV on the mirror (ff_hot_low) and 89 mV on
+       the cascode (ss_hot_low), with the level shift making extra mirror overdrive come off the
+       cascode.
+     - serious
+     - Source degeneration by matched rppd units, 52 mV at tt, which lowers the mirror's noise by
+       (1 + gm R)^2 and costs the cascode's margin alone.
+     - Row ``source_noise`` of ``signoff/isrc.toml`` (at most 40 pA^2/Hz, drawn source);
+       ``doc/source.rst`` (noise and margins at every corner and crossing, schematic).
+   * - R4.7
+     - The trim search, the model testbench and the records each wrote the same fixture deck.
+     - minor
+     - One deck writer, ``quietring/fixture.py``, used by all of them and by the startup command.
+     - ``tests/test_fixture.py``.
+   * - R4.8
+     - The README said the source's white noise dominates below about 200 kHz, while its plotted
+       thermal term falls about 38 dB a decade from 10 to 100 kHz and about 20 dB a decade above
+       1 MHz.
+     - minor
+     - The README says what the plot shows.
+     - README, Results.
+   * - R4.9
+     - On a fresh clone ``make run`` stopped at once (no layout, no gdstk) and ran the 20-minute
+       trim search.
+     - minor
+     - ``make run`` and ``make test`` set up the Python packages, the generated netlist, the
+       layouts and the merged source first; ``make run`` runs the clock and the start-up at tt,
+       and ``make trim`` the trim search.
+     - ``make run`` on a fresh clone.
