@@ -8,6 +8,7 @@ long, and JQR_JOBS of them run side by side.
 
 import os
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -81,11 +82,14 @@ def main():
         return 2
     jobs = int(os.environ.get("JQR_JOBS", JOBS))
     includes = [header, netlist, ROOT / "ip/vco.sp"]
-    labels = ["reference"] + [edge.label for edge in EDGES]
+    # the longest run first, so that the others fill in beside it
+    labels = ["ramp", "settled", "pulse300", "pulse30", "reference"]
 
     def simulate(label):
         run_folder = folder / "runs" / label
+        started = time.monotonic()
         status = fixture.run(run_folder, deck(label, includes))
+        print(f"note: {label} ran {time.monotonic() - started:.0f} s", file=sys.stderr)
         if status != 0:
             raise SimulationError(f"{label}: ngspice exited {status}, see {run_folder}/run.log")
         return run_folder
