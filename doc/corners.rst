@@ -7,8 +7,10 @@ crossings`` at the crossings of the supply, temperature and process ranges, ``ma
 through code, enable and tuning events while running, and ``make mismatch`` under fixed-seed
 mismatch. Every figure here comes from the extracted core: the drawn jqr_core (ring, varactors and
 bank), extracted with ``parasitics = "c"``, inside the schematics of the source, the restorer and
-the fixture's cells, which have no layout yet. Each run's last line names the blocks it ran as
-schematics.
+the fixture's cells. These records were made before the source and the restorer were drawn and
+before the source had its degeneration, and have not been rerun since. Each run's last line names
+the blocks it ran as schematics. The source's headroom and noise at the same crossings, on the
+schematic of the degenerated source, are in ``doc/source.rst``.
 
 The targets share the configuration ``tb/corners/crossings.toml``. It includes the sign-off
 configuration, so it runs the same cells and testbenches, and adds the crossing corners
@@ -72,9 +74,10 @@ res, cap and hbt corners, all three alike.
      - 27
      - typical
 
-``make crossings`` runs clock, startup and restorer_loop at every crossing in one command, then
+``make crossings`` ran clock, startup and restorer_loop at every crossing in one command, then
 tune at every crossing in a second, four corners at a time with one ngspice process each
-(``JQR_JOBS=1``):
+(``JQR_JOBS=1``). The target now also runs the source's own testbench (isrc) in the first command;
+its figures at the crossings are in ``doc/source.rst``.
 
 .. code-block:: sh
 
