@@ -340,6 +340,20 @@ def draw_tile(cells, devices):
     return tile
 
 
+def write(cell, target, budget=None):
+    """The cell and everything below it as one GDS library; its bounding box, held to the area budget."""
+    output = gdstk.Library(cell.name, unit=1e-6, precision=1e-9)
+    output.add(cell, *cell.dependencies(True))
+    target.parent.mkdir(parents=True, exist_ok=True)
+    output.write_gds(str(target))
+
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    area = (x1 - x0) * (y1 - y0)
+    print(f"wrote {target}: {x1 - x0:.2f} um x {y1 - y0:.2f} um, {area:.0f} um2")
+    if budget is not None and area > budget:
+        raise SystemExit(f"error: {cell.name} takes {area:.0f} um2, over its {budget:.0f} um2")
+
+
 def strap(d, tile_x, tile_y, row, col):
     # Metal5 tab from the unit's lower plate to a stack down to its plate line on Metal2
     x, y = strap_point(row, col)
@@ -415,13 +429,7 @@ def draw_core(pcells_path, target):
         d.box("metal4", x - 0.2, y, x + 0.2, top_y + y)
         d.label("metal4", net, x, y + top_y / 2)
 
-    output = gdstk.Library("jqr_core", unit=1e-6, precision=1e-9)
-    output.add(core, *core.dependencies(True))
-    target.parent.mkdir(parents=True, exist_ok=True)
-    output.write_gds(str(target))
-
-    (x0, y0), (x1, y1) = core.bounding_box()
-    print(f"wrote {target}: {x1 - x0:.2f} um x {y1 - y0:.2f} um")
+    write(core, target)
     for name, points, length in routes:
         print(f"ring wire {name}: {length:.2f} um in the channel, plus {TILE_HEIGHT:.2f} um of strap in each tile")
 

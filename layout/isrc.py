@@ -4,7 +4,7 @@ from pathlib import Path
 
 import gdstk
 
-from core import Device, Drawing, snap
+from core import Device, Drawing, snap, write
 
 # device sizes, as in ip/isrc.sp (um)
 MIRROR_UNIT = {"w": 18.0, "l": 1.5, "ng": 4}
@@ -596,17 +596,7 @@ def draw_isrc(pcells_path, target):
     draw_labels(d)
     d.check_nets()
 
-    output = gdstk.Library("jqr_isrc", unit=1e-6, precision=1e-9)
-    output.add(top, *top.dependencies(True))
-    target.parent.mkdir(parents=True, exist_ok=True)
-    output.write_gds(str(target))
-
-    (x0, y0), (x1, y1) = top.bounding_box()
-    area = (x1 - x0) * (y1 - y0)
-    print(f"wrote {target}: {x1 - x0:.2f} um x {y1 - y0:.2f} um, {area:.0f} um2")
-    if area > AREA_BUDGET:
-        raise SystemExit(f"error: the source takes {area:.0f} um2, over its {AREA_BUDGET:.0f} um2")
-
+    write(top, target, AREA_BUDGET)
 
 if __name__ == "__main__":
     build = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("build/layout")

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import gdstk
 
-from core import Device, Drawing, snap
+from core import Device, Drawing, snap, write
 
 # device sizes, as in ip/restorer.sp (um)
 MOS_L = 0.13
@@ -225,17 +225,7 @@ def draw_restorer(pcells_path, target):
     d.place("via_m1_m4", *end)
     d.wire("metal4", [(heads[-1], BANK_Y - 0.7), (heads[-1], end[1]), end], width=WIRE)
 
-    output = gdstk.Library("jqr_restorer", unit=1e-6, precision=1e-9)
-    output.add(top, *top.dependencies(True))
-    target.parent.mkdir(parents=True, exist_ok=True)
-    output.write_gds(str(target))
-
-    (x0, y0), (x1, y1) = top.bounding_box()
-    area = (x1 - x0) * (y1 - y0)
-    print(f"wrote {target}: {x1 - x0:.2f} um x {y1 - y0:.2f} um, {area:.0f} um2")
-    if area > AREA_BUDGET:
-        raise SystemExit(f"error: the restorer takes {area:.0f} um2, over its {AREA_BUDGET:.0f} um2")
-
+    write(top, target, AREA_BUDGET)
 
 if __name__ == "__main__":
     build = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("build/layout")
