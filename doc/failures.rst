@@ -56,6 +56,17 @@ Source current noise over budget
    31 mV for the cascode (ss_hot_low, ``make margins``). The noise row ``source_noise`` of
    ``signoff/isrc.toml`` holds it from now on.
 
+Bypass fault inside the source-term row
+   With the degeneration, the planted filter bypass slip (``tests/faults/filter_bypass.patch``) moved
+   the model's source term only to -116.36, -117.32 and -115.92 dBc/Hz at tt, ss_cold and ff_hot
+   (CI, drawn), from -120.17, -120.46 and -119.93, so the fault check of ``signoff/jinquietring.toml``
+   failed: ``source_noise_term`` then held the term at -115 dBc/Hz. The degeneration lowers the
+   diode's noise as well as the mirror's, so the bypassed filter now passes less of it. The row was
+   tightened to -117.7 dBc/Hz, the term of a source at the architecture's 4e-23 A^2/Hz budget with
+   its df/dI of 0.29 MHz/uA; the design meets it by 2.2 dB or more and the slip fails it at every
+   corner. The same slip also fails the source's own noise row in ``signoff/isrc.toml`` (79.3, 57.5
+   and 99.4 pA^2/Hz against 40).
+
 Weak filter bypass at ss_cold
    The first bypass, a 4 um PMOS between the diode and the filtered gate, had only 0.54 V of gate
    drive at ss_cold and 11.6 kOhm of on-resistance (``make sizing-isrc_bypass CORNER=ss_cold``), so

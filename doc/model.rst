@@ -12,7 +12,9 @@ Operating point
 ---------------
 
 The model first runs the whole oscillator in the testbench fixture at code 3 and 0.6 V (the start
-run), with a 0 V source between the source and the core that reads the ring current. From the
+run), and reads the ring current as the sum of the channel currents of the source's pMOS with a
+channel end on VRING (the cascode's fingers), found by their connections in the netlist that is
+simulated. From the
 start run it takes the rise of the middle ring node, holds every ring node at its value at eight
 points of that rise, and takes the node's small-signal capacitance at 64 MHz at each code (at
 0.6 V) and at each tuning voltage from 0.3 to 0.9 V (at code 3). The change in the node's charge
@@ -170,14 +172,15 @@ time (``cpu_s``, ngspice only). It writes every term against offset from 10 kHz 
      - at most 3%
      - ``model.freq_error_pct`` at every corner
    * - ``source_noise_term``
-     - at most -115 dBc/Hz
-     - ``model.pn_source_1m_dbc_hz`` at every corner, the architecture's budget for the source
+     - at most -117.7 dBc/Hz
+     - ``model.pn_source_1m_dbc_hz`` at every corner: the term of a source at the architecture's
+       4e-23 A^2/Hz budget with its df/dI of 0.29 MHz/uA
 
 Results
 -------
 
-``signoff sim signoff/jinquietring.toml model --corner tt,ss_cold,ff_hot`` printed, on the extracted
-core with the source and the restorer as schematics (the CI run prints the same bench):
+The CI run printed, with all three blocks drawn (the core and the restorer as Magic extracts
+them, the source with its fingers merged):
 
 .. list-table::
    :header-rows: 1
@@ -189,39 +192,39 @@ core with the source and the restorer as schematics (the CI run prints the same 
      - ff_hot
    * - setting found (code, VTUNE)
      - 3, 0.6447 V
-     - 2, 0.7430 V
-     - 4, 0.5988 V
+     - 2, 0.7425 V
+     - 4, 0.5984 V
    * - frequency of the transient (MHz)
-     - 63.983
-     - 64.115
-     - 64.011
+     - 63.982
+     - 64.110
+     - 64.010
    * - frequency of the model, (1) (MHz)
-     - 64.182
-     - 63.951
-     - 64.565
+     - 64.196
+     - 63.976
+     - 64.553
    * - error (%)
-     - 0.31
-     - 0.26
-     - 0.87
+     - 0.33
+     - 0.21
+     - 0.85
    * - ring current (uA)
-     - 201.40
-     - 200.72
-     - 202.23
+     - 201.42
+     - 200.68
+     - 202.19
    * - VRING (V)
      - 0.5495
      - 0.6051
-     - 0.4814
+     - 0.4813
    * - node charge per cycle, (2) (pC)
-     - 0.6234
-     - 0.6272
+     - 0.6233
+     - 0.6268
      - 0.6062
    * - k_cross, (3) (%)
      - 0.67
      - 0.09
-     - 3.23
+     - 3.22
    * - node capacitance at the crossings, mean (fF)
      - 954
-     - 831
+     - 830
      - 1157
    * - slope at the crossings, mean (V/ns)
      - 0.354
@@ -229,59 +232,60 @@ core with the source and the restorer as schematics (the CI run prints the same 
      - 0.263
    * - stage delay, mean (ns)
      - 1.563
-     - 1.559
+     - 1.560
      - 1.562
    * - df/dI (MHz/uA)
      - 0.2415
-     - 0.2541
-     - 0.2267
+     - 0.2540
+     - 0.2268
    * - source current noise at 1 MHz (A\ :sup:`2`/Hz)
-     - 6.40e-23
-     - 5.96e-23
-     - 7.07e-23
+     - 3.30e-23
+     - 2.79e-23
+     - 3.96e-23
    * - stages, white (5) and flicker (6) (dBc/Hz)
      - -118.43, -124.84
      - -118.99, -124.76
-     - -117.67, -125.03
+     - -117.68, -125.04
    * - stages in all (dBc/Hz)
-     - -117.53
+     - -117.54
      - -117.97
-     - -116.94
+     - -116.95
    * - restorer, (7) (dBc/Hz)
-     - -146.60
-     - -147.55
+     - -146.09
+     - -147.91
      - -143.21
    * - source thermal and flicker, (8) (dBc/Hz)
-     - -117.79, -126.93
-     - -117.75, -126.17
-     - -117.82, -127.83
+     - -120.50, -131.50
+     - -120.83, -131.42
+     - -120.22, -131.76
    * - source in all (dBc/Hz)
-     - -117.29
-     - -117.16
-     - -117.41
+     - -120.17
+     - -120.46
+     - -119.93
    * - :math:`1/f^3` corner, (9) (kHz)
      - 171
-     - 196
-     - 142
+     - 195
+     - 143
    * - phase noise at 1 MHz, estimate (dBc/Hz)
-     - -114.40
-     - -114.53
-     - -114.15
+     - -115.64
+     - -116.03
+     - -115.17
    * - transients run
      - 4
      - 4
      - 5
    * - CPU time of the ngspice runs (s)
-     - 107
-     - 113
-     - 111
+     - 91
+     - 97
+     - 101
 
-The source's budget in the architecture (4e-23 A2/Hz) is missed at every corner, while its term
-meets the ``source_noise_term`` row; ``signoff/pending`` keeps the budget open. The stages and the
-source contribute about equally, so neither alone sets the estimate.
+The source's degeneration brought its current noise to the architecture's budget (4e-23 A2/Hz) at
+every corner and its term from about -117.3 to about -120.2 dBc/Hz, so the stages now set the
+estimate at 1 MHz.
 
 ``make phase-noise`` runs the same model on the netlist that ``quietring/assemble.py`` writes (the
-extracted core from ``signoff extract``) and plots every term against offset from 10 kHz to 10 MHz
+extracted core from ``signoff extract``, with the source and the restorer as schematics; its record
+predates the source's degeneration) and plots every term against offset from 10 kHz to 10 MHz
 (``doc/phase_noise.png``, ``doc/phase_noise.csv``). ``make model-codes`` runs it at codes 0 and 7
 and 0.6 V at tt in place of the search, where the off bank units weigh most and least
 (``doc/model_codes.rst``): 0.19% at code 0 (87.0 MHz) and 0.55% at code 7 (49.0 MHz).
@@ -290,8 +294,10 @@ Faults
 ------
 
 The planted fault ``tests/faults/filter_bypass.patch`` drives the filter bypass from delayb, one
-inverter early in its delay chain, so the bypass shorts the filter resistor while EN is high. With
-it applied to a copy of the project, the same command printed a source term of -110.69, -110.58
-and -111.03 dBc/Hz at tt, ss_cold and ff_hot (source current noise 2.94e-22 A2/Hz at tt), and an
-estimate of -109.88, -109.85 and -110.04 dBc/Hz. ``source_noise_term`` catches it at every corner;
-``phase_noise`` at -105 dBc/Hz has more margin than this slip takes.
+inverter early in its delay chain, so the bypass shorts the filter resistor while EN is high; it
+patches the source's schematic and its layout script alike. With it applied to a copy of the
+project, the CI run's fault check printed a source term of -116.36, -117.32 and -115.92 dBc/Hz at
+tt, ss_cold and ff_hot (source current noise 7.96e-23 A2/Hz at tt), and an estimate of -113.90,
+-114.62 and -113.40 dBc/Hz. The degeneration lowers the reference diode's noise as well as the
+mirror's, so the slip moves the term by only 3 to 4 dB. ``source_noise_term`` at -117.7 dBc/Hz
+catches it at every corner; ``phase_noise`` at -105 dBc/Hz has more margin than this slip takes.

@@ -1,14 +1,19 @@
 import ast
+import fcntl
 import math
 import os
 import sys
+import tempfile
 from pathlib import Path
 
 KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
 sys.path[:0] = [str(KIT), str(KIT / "pycell4klayout-api" / "source" / "python")]
 
 import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+# The kit's PCell library writes and deletes fixed files in the temporary folder while it loads,
+# so two builds at once (faults run side by side) break each other. One build at a time holds this.
+LOCK = Path(tempfile.gettempdir()) / "sg13g2_pycells.lock"
 
 # sizes come from the drawing script, which this interpreter cannot import (it has no gdstk)
 ALLOWED = {"max": max, "min": min, "int": int, "round": round, "range": range, "sorted": sorted,
@@ -46,6 +51,7 @@ def requests(script):
 
 
 def main(script, target):
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
     library = db.Library.library_by_name("SG13_dev")
     layout = db.Layout()
     layout.dbu = 0.001
@@ -82,4 +88,6 @@ def main(script, target):
 if __name__ == "__main__":
     if len(sys.argv) != 3:
         raise SystemExit("usage: pcells.py SCRIPT TARGET (the drawing script, the GDS to write)")
-    main(Path(sys.argv[1]), Path(sys.argv[2]))
+    with open(LOCK, "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        main(Path(sys.argv[1]), Path(sys.argv[2]))

@@ -12,9 +12,9 @@ offset.
 
 ```
  IREF (10 uA sink) --+
- EN -----------------+--> jqr_isrc --- VRING (200 uA) ----------+
+ EN -----------------+--> jqr_isrc (drawn) --- VRING (200 uA) --+
                           1:20 cascoded PMOS mirror,            |
-                          RC-filtered mirror gate               v
+                          degenerated, RC-filtered gate         v
                                                   +-------------------------------+
  VTUNE (0.3 to 0.9 V) --------------------------->| jqr_core (drawn)              |
  CODE2 CODE1 CODE0 ------------------------------>|  jqr_ring: 5 inverters N1..N5 |
@@ -23,126 +23,40 @@ offset.
                                                   |   every node, nMOS switches   |
                                                   +--------------+----------------+
                                                                  | TAP (N1)
- EN --------------------------------------------------------> jqr_restorer
+ EN --------------------------------------------------------> jqr_restorer (drawn)
                                                    AC coupling, inverter self-biased
                                                    through an rhigh-MIM tee, buffer chain
                                                                  |
                                                                 OUT --> 4 x sg13g2_inv_1
 ```
 
-## Results
-
-Figures from the CI run of this revision (`.ci/run` on a clean clone with an empty HOME, which
-ran `signoff run signoff/core.toml` and `signoff run signoff/jinquietring.toml` through `make
-test`). "Extracted core" means the drawn jqr_core (ring, varactors and bank), extracted with its
-wiring capacitance (`parasitics = "c"`), inside the schematics of the source, the restorer and the
-fixture's cells, which are not drawn yet. "Core alone" is the extracted core fed by the bench of
-`tb/core_span.sp`. `signoff/jinquietring.toml` ended SIGNOFF PASS, and `signoff/core.toml` ended
-SIGNOFF OPEN on its one failure, the coarse span, which stands in `signoff/pending` and is
-recorded as out of reach. signoff's table of values marks these figures "schematic", and its note on the
-mismatch row says "met on the schematic". The source, the restorer and the fixture's cells do run
-as schematics, but the netlist of each run, read in `cells.spice` of the clock bench's tt run and
-its first mismatch sample, holds the extracted jqr_core, the same as `signoff/core.toml` checks.
-
-| figure | limit | tt | ss_cold | ff_hot | view |
-|---|---|---|---|---|---|
-| output swing at code 4, 0.6 V (% of VDD) | at least 90 | 101.03 | 101.77 | 100.43 | extracted core |
-| 64 MHz inside the chosen code's live window (MHz) | at least 0 | 6.75 | 4.55 | 4.57 | extracted core |
-| fine-tuning gain at 64 MHz (MHz/V) | 10 to 40 | 31.7 | 32.2 | 29.8 | extracted core |
-| frequency pushing at 64 MHz (%/V) | at most 10 | 1.79 | 1.72 | 1.99 | extracted core |
-| start-up from EN, worst of four enable edges (us) | at most 2 | 0.182 | 0.227 | 0.135 | extracted core |
-| frequency error 2 us after an enable edge, worst of four (%) | at most 1 | 0.142 | 0.179 | 0.172 | extracted core |
-| output duty at 64 MHz (%) | 45 to 55 | 51.05 | 51.58 | 50.86 | extracted core |
-| supply power (mW) | at most 0.7, at tt | 0.273 | 0.232 (printed) | 0.378 (printed) | extracted core |
-| restorer loop phase margin (deg) | at least 60 | 69.7 | 67.0 | 71.4 | extracted core |
-| restorer loop unity-gain frequency (MHz) | at most 12.8 | 5.23 | 3.66 | 8.06 | extracted core |
-| largest code step over the fine ranges (%) | at most 70 | 48.7 | 65.9 | 42.4 | extracted core |
-| frequency sigma/mean under mismatch, 20 samples (stretch) | at most 2% | 0.34% | | | extracted core |
-| coarse span f(code 0) / f(code 7) at 0.6 V | at least 1.8 | 1.778 (missed) | 1.955 | 1.615 (missed) | core alone |
-| largest voltage across an off bank switch (V) | at most 1.5 | 1.011 | 1.118 | 0.869 | core alone |
-| phase noise at 1 MHz, estimate (dBc/Hz) | at most -105 | -114.40 | -114.53 | -114.15 | model |
-| phase noise at 1 MHz, typical (stretch, dBc/Hz) | at most -112 | -114.40 | | | model |
-| model frequency against the extracted transistors (%) | within 3 | 0.31 | 0.26 | 0.87 | model |
-| source term of the phase-noise estimate at 1 MHz (dBc/Hz) | at most -115 | -117.29 | -117.16 | -117.41 | model |
-
-The coarse span misses 1.8 at tt and ff_hot; the attempts to meet it, and the trade against the
-fine gain and the code step that stopped them, are in `doc/failures.rst` ("Coarse span at ff_hot"),
-with their records in `doc/attempts/`, which `signoff/core.toml` names as the row's
-`out_of_reach`.
-The rows `coarse_step`, `enable_error`, `restorer_crossover` and `source_noise_term` are the
-project's own, beside the specification's. The model's figures come from the `model` testbench at
-each corner, which simulates the same extracted core with the source and the restorer; the phase
-noise is an estimate (`doc/model.rst`). The full table with minimum, typical and maximum, each with
-its view and run, is in the datasheet, `doc/datasheet.rst`.
-
-The same runs print, beside the rows:
-
-| figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| frequency at code 4, 0.6 V (MHz) | 60.36 | 56.81 | 64.04 |
-| VRING (V) | 0.549 | 0.604 | 0.481 |
-| code and VTUNE for 64 MHz | 3, 0.645 V | 2, 0.747 V | 5, 0.466 V |
-| live window of the chosen code (V) | 0.30 to 0.90 | 0.39 to 0.90 | 0.30 to 0.81 |
-| mirror VSD - VDSAT, least over the last cycles (mV) | 64 | 89 | 36 |
-| cascode VSD - VDSAT, least over the last cycles (mV) | 290 | 124 | 464 |
-| filter resistor leakage drop (mV) | 0.34 | 0.22 | 0.43 |
-| longest time to settle within 1% after an enable edge (us) | 0.75 | 0.88 | 0.66 |
-| transients of the trim search | 78 | 77 | 77 |
-
-![Fine-tuning gain against VTUNE](doc/tuning_gain.png)
-
-The local gain against VTUNE at the chosen code and both neighbours, from the trim search's 30 mV
-sweep in the same CI run (extracted core). A code's live window is where the gain keeps one sign
-and is at least 10 MHz/V (the dashed line): at ss_cold the windows open at 0.36 to 0.39 V, and at
-ff_hot they close at 0.81 to 0.84 V.
-
-![Phase-noise estimate against offset](doc/phase_noise.png)
-
-The model's estimate against offset at the three corners, with its terms at tt (`make phase-noise`,
-model on the extracted core). The source's white noise dominates below about 200 kHz, where the
-reference branch's noise is less filtered, and the stages' white noise above 1 MHz. The tuning
-curves of every code at the three corners are in `doc/tuning_curves.png` (`make tuning-curves`,
-extracted core).
-
-The crossings of the ranges, the transitions while running and the mismatch census are recorded
-in `doc/corners.rst` (`make crossings`, `make transitions`, `make mismatch`, extracted core): every
-row was met at all eight crossings, no transition gave a runt or a missing cycle, and the start-up
-stayed under 0.25 us and the duty no further from 50% than 51.76% over 20 mismatch samples at
-ss_cold and ff_hot.
-
-## Release
-
-`signoff run --release` was run on both configurations of this revision's sources, from the
-project's root after `make netlists layout`:
-
-| configuration | last line | what else it printed |
-|---|---|---|
-| `signoff/jinquietring.toml` | SIGNOFF PASS jinquietring: 4 passed; not applicable: logic, liberty, arcs, reference, goals | spec 15 of 15 items passed (1227 s), faults 2 of 2 passed (113 s), rebuilt and lock passed; the stretch rows met, phase_noise_typical at -114.4 dBc/Hz at tt and freq_sigma at 0.0034; 22 min 20 s wall, 157 min of CPU |
-| `signoff/core.toml` | SIGNOFF OPEN core (not signed off): 5 passed; open: spec; not applicable: lef, rebuilt, goals | lvs, pex, drc and faults passed; spec 2 of 3 items passed, with coarse_span unmet at 1.615 (ff_hot) and 1.778 (tt) against 1.8 and "recorded as out of reach" with the three records of `doc/attempts/` |
-
-The coarse span is the one row that stands unmet at a release; its three attempts are described in
-`doc/failures.rst` ("Coarse span at ff_hot"). `signoff/pending` also keeps two items of the
-project's own, which no signoff check judges: the source's current noise budget, missed at every
-corner while its phase-noise row is met, and the off-switch voltage that is measured on the core
-alone because of a probe that signoff cannot resolve inside the whole oscillator.
+All three leaf blocks are drawn. The top level, jqr_vco, is a netlist that wires them and has no
+layout yet, so the area of the whole IP is not known; the three blocks take 43,531 um2 together.
 
 ## Use
 
 | command | what it does |
 |---|---|
-| `make run` | simulates the whole oscillator at typical (clock, startup and the trim search) and prints its figures |
-| `make test` | the README's test command: builds the generated bank netlist and the drawn core, measures the core's latch-up and wide-metal rules, runs pytest, prints `signoff/pending`, then `signoff run` on every configuration in `signoff/` |
-| `make layout` | the kit's PCells through KLayout's Python (`$PYTHON_EXE`), then the core drawing, into `build/layout/` |
-| `make rules` | `layout/rules.py` on the drawn core: every part of an N+ area outside a well within 20 um of a substrate tie, and the spacing beside wide lines |
-| `make crossings` | clock, startup, restorer_loop and tune at the eight crossings of the ranges (`doc/corners.rst`) |
+| `make run` | sets up what a fresh clone needs (the Python packages, the generated bank netlist, the three layouts and the source's merged extraction), then simulates the whole oscillator with every block drawn at typical: the clock testbench, then the five enable edges of the startup testbench, a line for each run |
+| `make test` | the README's test command: the same set-up, the latch-up and wide-metal rules on every drawn block, pytest, `signoff/pending`, then `signoff run` on every configuration in `signoff/` |
+| `make trim` | the trim search at typical (the tune testbench, about ten minutes) |
+| `make layout` | the kit's PCells through KLayout's Python (`$PYTHON_EXE`), then the drawings of the core, the restorer and the source, into `build/layout/` |
+| `make merged` | `signoff extract` of the drawn source, then its fingers merged back into one device each (`quietring/merge.py`), into `build/merged/jqr_isrc.spice` |
+| `make rules` | `layout/rules.py` on every drawn block: every part of an N+ area outside a well within 20 um of a substrate tie, and the spacing beside wide lines |
+| `make margins` | the source devices' VSD, VDSAT and margins in the whole oscillator at the three corners and the eight crossings, on the schematic (`doc/source.rst`) |
+| `make source-noise` | the source's output noise at 1 MHz split by device, on the schematic at tt, ss_cold and ff_hot (`doc/source.rst`) |
+| `make crossings` | clock, startup, restorer_loop, isrc and tune at the eight crossings of the ranges (`doc/corners.rst`) |
 | `make transitions` | code, EN and VTUNE events while running at the 64 MHz setting at ss_cold and ff_hot (`doc/corners.rst`) |
 | `make mismatch` | start-up and duty under 20 fixed-seed mismatch samples at ss_cold and ff_hot (`doc/corners.rst`) |
-| `make tuning-curves` | frequency against VTUNE at every code at tt, ss_cold and ff_hot, extracted core (`doc/tuning_curves.png`, `doc/tuning_curves.csv`) |
-| `make startup-waveform` | OUT, VRING and TAP from an enable edge at ss_cold, extracted core (`doc/startup_ss_cold.rst`) |
+| `make tuning-curves` | frequency against VTUNE at every code at tt, ss_cold and ff_hot (`doc/tuning_curves.png`, `doc/tuning_curves.csv`) |
+| `make startup-waveform` | OUT, VRING and TAP from an enable edge at ss_cold (`doc/startup_ss_cold.rst`) |
 | `make phase-noise` | the model at tt, ss_cold and ff_hot, every term against offset from 10 kHz to 10 MHz (`doc/phase_noise.png`, `doc/phase_noise.csv`) |
 | `make model-codes` | the model against a transient at codes 0 and 7 and 0.6 V at tt (`doc/model_codes.rst`) |
 | `make attempts` | reruns the recorded sizing attempts at the coarse span from `tb/attempts/` on the schematic core at ff_hot and ss_cold (`doc/attempts/`) |
 | `make sizing CORNER=tt` | reruns the gm/ID, delay and check decks of `tb/sizing/` at a corner (tt, ss_cold, ff_hot, ss_hot, ff_low_hot) |
+
+On a fresh clone of this revision `make run` took 5 min 51 s on this machine with nothing else
+running, and printed the clock testbench's figures after about 2 minutes.
 
 The project needs `signoff`, the sign-off command installed on the machine, besides ngspice 45,
 Python 3.11 with the packages in `requirements.txt`, KLayout's Python module under `$PYTHON_EXE`,
@@ -150,12 +64,131 @@ and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs what it can and cal
 `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failure stands in `signoff/pending`, which `make test` prints before the runs.
 
-The whole `.ci/run` on a clean clone with an empty HOME took 24 min 54 s on this machine's 8 cores
-(172 min 26 s of CPU, user plus system, from `time`), within the 30-minute budget. The runs before
-the model testbench took 16 to 23 min; the model adds about 2.5 min of ngspice CPU at each corner,
-and as much again in the check of its fault, and the testbenches that run beside it take longer
-for it. The time of the same runs has varied by about a third on this machine.
+## Results
 
+Figures from the CI run of this revision (`.ci/run` on a clean clone with an empty HOME, which
+ran `signoff run` on every configuration in `signoff/` through `make test`). The views:
+
+| view | what was simulated |
+|---|---|
+| drawn | the three leaf blocks extracted with their wiring capacitance (`parasitics = "c"`): jqr_core and jqr_restorer as Magic extracts them, jqr_isrc as Magic extracts it with each device's fingers merged back into one device (`quietring/merge.py`), inside the fixture's kit cells |
+| core alone, source alone, restorer alone | the same extracted block in its own testbench, in `signoff/core.toml`, `signoff/isrc.toml` and `signoff/restorer.toml` |
+| model | the frequency and phase-noise model, from its own runs of the drawn blocks (`doc/model.rst`) |
+
+signoff's table labels the clock testbench's rows "met on the schematic", and its note names
+sg13g2_buf_2 and sg13g2_inv_1 as "simulated from the SPICE netlist, with no layout extracted":
+those are the fixture's drivers and loads, which are the kit's own cells. The netlist of every
+run, read in `cells.spice` of the clock testbench's tt run, holds jqr_isrc "extracted by the
+project" and jqr_core and jqr_restorer "extracted by Magic".
+
+| figure | limit | tt | ss_cold | ff_hot | view |
+|---|---|---|---|---|---|
+| output swing at code 4, 0.6 V (% of VDD) | at least 90 | 100.64 | 101.67 | 100.35 | drawn |
+| 64 MHz inside the chosen code's live window (MHz) | at least 0 | 6.75 | 4.57 | 4.56 | drawn |
+| fine-tuning gain at 64 MHz (MHz/V) | 10 to 40 | 31.6 | 32.2 | 30.6 | drawn |
+| frequency pushing at 64 MHz (%/V) | at most 10 | 1.64 | 1.64 | 1.71 | drawn |
+| start-up from EN, worst of four enable edges (us) | at most 2 | 0.177 | 0.242 | 0.140 | drawn |
+| frequency error 2 us after an enable edge, worst of four (%) | at most 1 | 0.157 | 0.343 | 0.479 | drawn |
+| output duty at 64 MHz (%) | 45 to 55 | 50.91 | 51.53 | 50.63 | drawn |
+| supply power (mW) | at most 0.7, at tt | 0.273 | 0.232 (printed) | 0.376 (printed) | drawn |
+| restorer loop phase margin (deg) | at least 60 | 70.3 | 67.5 | 71.7 | drawn |
+| restorer loop unity-gain frequency (MHz) | at most 12.8 | 5.27 | 3.70 | 8.07 | drawn |
+| largest code step over the fine ranges (%) | at most 70 | 48.7 | 65.9 | 42.4 | drawn |
+| frequency sigma/mean under mismatch, 20 samples (stretch) | at most 2% | 0.27% | | | drawn |
+| coarse span f(code 0) / f(code 7) at 0.6 V | at least 1.8 | 1.778 (missed) | 1.955 | 1.615 (missed) | core alone |
+| largest voltage across an off bank switch (V) | at most 1.5 | 1.011 | 1.118 | 0.869 | core alone |
+| source output current noise at 1 MHz (pA^2/Hz) | at most 40 | 32.99 | 27.89 | 39.60 | source alone |
+| source output compliance above 0.65 V (mV) | printed | 188.5 | 82.9 | 279.4 | source alone |
+| restorer duty from a 0.48 V, 64 MHz drive (%) | 48 to 52 | 49.96 | 49.79 | 49.99 | restorer alone |
+| phase noise at 1 MHz, estimate (dBc/Hz) | at most -105 | -115.64 | -116.03 | -115.17 | model |
+| phase noise at 1 MHz, typical (stretch, dBc/Hz) | at most -112 | -115.64 | | | model |
+| model frequency against the drawn transistors (%) | within 3 | 0.33 | 0.21 | 0.85 | model |
+| source term of the phase-noise estimate at 1 MHz (dBc/Hz) | at most -117.7 | -120.17 | -120.46 | -119.93 | model |
+
+The coarse span misses 1.8 at tt and ff_hot; the attempts to meet it, and the trade against the
+fine gain and the code step that stopped them, are in `doc/failures.rst` ("Coarse span at ff_hot"),
+with their records in `doc/attempts/`, which `signoff/core.toml` names as the row's
+`out_of_reach`. The rows `coarse_step`, `enable_error`, `restorer_crossover`, `source_noise_term`,
+`source_noise` and `restorer_duty` are the project's own, beside the specification's. The phase
+noise is an estimate (`doc/model.rst`). The full table with minimum, typical and maximum, each
+with its view and run, is in the datasheet, `doc/datasheet.rst`.
+
+The same runs print, beside the rows:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| frequency at code 4, 0.6 V (MHz) | 60.34 | 56.79 | 64.00 |
+| VRING (V) | 0.549 | 0.604 | 0.481 |
+| code and VTUNE for 64 MHz | 3, 0.645 V | 2, 0.746 V | 4, 0.599 V |
+| live window of the chosen code (V) | 0.30 to 0.90 | 0.39 to 0.90 | 0.30 to 0.81 |
+| filter resistor leakage drop (mV) | 0.34 | 0.22 | 0.45 |
+| longest time to settle within 1% after an enable edge (us) | 0.95 | 1.29 | 0.79 |
+| ring current at the model's 64 MHz setting (uA) | 201.42 | 200.68 | 202.19 |
+| transients of the trim search | 78 | 77 | 77 |
+
+### The source before and after its degeneration
+
+The source's output current noise at 1 MHz missed the architecture's 40 pA^2/Hz (64.0, 59.6 and
+70.7 pA^2/Hz at tt, ss_cold and ff_hot), and 94% of it came from the 1:20 mirror. Matched rppd
+units now degenerate the diode and the mirror by 52 mV at tt. `make source-noise` split it at tt,
+on the schematic (revision 7977b8c for before, with `--source`):
+
+| contribution at 1 MHz, tt (pA^2/Hz) | before | after |
+|---|---|---|
+| mirror channel | 43.93 | 15.32 |
+| degeneration resistors | | 10.70 |
+| mirror gate | 9.37 | 3.25 |
+| mirror flicker | 6.88 | 2.40 |
+| filter resistor | 2.39 | 0.81 |
+| level shift | 0.64 | 0.21 |
+| reference diode | 0.56 | 0.19 |
+| other devices | 0.25 | 0.07 |
+| total | 64.02 | 32.95 |
+
+The source's own testbench (`tb/isrc.sp`) gave an output compliance of 203, 110 and 272 mV above
+0.65 V at tt, ss_cold and ff_hot before, on the schematic, and gives 188.5, 82.9 and 279.4 mV on
+the drawn source in the CI run. The degeneration comes off the cascode's margin: the least
+margins over the three corners and the eight crossings are 34 mV for the mirror (ff_hot_low) and
+31 mV for the cascode (ss_hot_low), against 34 and 89 mV before (`make margins`, schematic). The
+model's source term moved from -117.29 to -120.17 dBc/Hz at tt. It also raises the reference
+diode's impedance, which sets how fast the filtered gate recovers after a short disable pulse:
+the error 2 us after a 30 ns EN-low pulse is now 0.34% at ss_cold and 0.48% at ff_hot (0.18% at
+most before), against the 1% of `enable_error`. The headroom arithmetic, the noise at every
+crossing and the split at every corner are in `doc/source.rst`.
+
+![Fine-tuning gain against VTUNE](doc/tuning_gain.png)
+
+The local gain against VTUNE at the chosen code and both neighbours, from the trim search's 30 mV
+sweep in the CI run of an earlier revision, with the extracted core inside the schematic source
+and restorer. A code's live window is where the gain keeps one sign and is at least 10 MHz/V (the
+dashed line): at ss_cold the windows open at 0.36 to 0.39 V, and at ff_hot they close at 0.81 to
+0.84 V, as in this run.
+
+![Phase-noise estimate against offset](doc/phase_noise.png)
+
+The model's estimate against offset at the three corners, with its terms at tt (`make
+phase-noise`, model on the extracted core inside the schematic source and restorer, before the
+source's degeneration). The source's thermal term is the largest term over most of the plot. It
+falls about 38 dB a decade from 10 to 100 kHz, where the reference branch's noise reaches the
+mirror through the gate filter, and about 20 dB a decade above 1 MHz, where the mirror's own noise
+is left and the term runs beside the stages' white noise (-117.8 and -118.4 dBc/Hz at 1 MHz at tt
+in that run). With the degeneration the source's term at 1 MHz is -120.2 dBc/Hz at tt (CI,
+model), so the stages' white noise is now the larger at 1 MHz. The tuning curves of
+every code at the three corners are in `doc/tuning_curves.png` (`make tuning-curves`, extracted
+core inside the schematic source and restorer).
+
+The crossings of the ranges, the transitions while running and the mismatch census are recorded
+in `doc/corners.rst` (`make crossings`, `make transitions`, `make mismatch`). They were made with
+the extracted core inside the schematic source and restorer, before the source's degeneration,
+and have not been rerun on the drawn blocks: every row was met at all eight crossings, no
+transition gave a runt or a missing cycle, and the start-up stayed under 0.25 us and the duty no
+further from 50% than 51.76% over 20 mismatch samples at ss_cold and ff_hot.
+
+## Release
+
+`signoff run --release` was last run on revision fbbc902, before the source and the restorer were
+drawn, and has not been run on this revision. There the models configuration ended SIGNOFF PASS and
+`signoff/core.toml` SIGNOFF OPEN on the coarse span, the one row that stands unmet at a release.
 ## Ports
 
 | port | direction | function |
@@ -177,11 +210,14 @@ After EN rises the frequency carries a slow tail. While EN is low the bypass sho
 resistor, so the resistor's gate-leakage drop is gone; after the bypass lets go the drop rebuilds
 through 600 kOhm and 34 pF, a time constant of about 20 us. The startup testbench measures what is
 left of it 2 us after each enable edge against a separate enabled run at the same corner: at most
-0.18% at tt, ss_cold and ff_hot (`signoff sim signoff/jinquietring.toml startup`, extracted core)
-and 0.52% at the worst crossing, ff_wcs (`make crossings`, `doc/corners.rst`), against the 1% of
-the `enable_error` row.
+0.25% after a long disable or the supply ramp, 0.20% after a 300 ns disable pulse and 0.48% after a
+30 ns one (ff_hot), over tt, ss_cold and ff_hot (CI, drawn), against the 1% of the `enable_error`
+row. Before the source's degeneration the
+worst crossing, ff_wcs, gave 0.52% (`make crossings`, `doc/corners.rst`, extracted core inside the
+schematic source).
 
-From the disable edge to the start (`make transitions` at ss_cold and ff_hot, extracted core): a
+From the disable edge to the start (`make transitions` at ss_cold and ff_hot, extracted core inside
+the schematic source and restorer, before the source's degeneration): a
 high OUT pulse in flight at the disable edge is cut short 0.3 to 0.7 ns after it, so with an
 asynchronous EN the last pulse before disable can be a runt of any width. OUT then stays low,
 with no edge, while EN is low. When EN rises, OUT goes high within 8 ns and stays high for 48 to
@@ -195,64 +231,109 @@ while the mirror gate recovers, and the frequency is within 1% 0.58 to 0.92 us a
 | cell | file | contents |
 |---|---|---|
 | jqr_vco | `ip/vco.sp` | top level, wires the leaves |
-| jqr_isrc | `ip/isrc.sp` | reference diode with a self-biased cascode, 600 kOhm and 34 pF gate filter with its bypass, 1:20 cascoded mirror, enable and VRING clamp |
+| jqr_isrc | `ip/isrc.sp`, drawn by `layout/isrc.py` | reference diode with a self-biased cascode, rppd source degeneration of the diode and the mirror, 600 kOhm and 34 pF gate filter with its bypass, 1:20 cascoded mirror, enable and VRING clamp |
 | jqr_core | `ip/core.sp`, drawn by `layout/core.py` | jqr_ring (`ip/ring.sp`) and jqr_bank (`ip/bank.sp`, generated by `ip/bank.py`) |
-| jqr_restorer | `ip/restorer.sp` | 37.5 fF coupling MIM, first inverter with header and footer, feedback tee (130 kOhm rhigh, 600 fF MIM to VSS, 650 kOhm rhigh), two-inverter buffer |
+| jqr_restorer | `ip/restorer.sp`, drawn by `layout/restorer.py` | 37.5 fF coupling MIM, first inverter with header and footer, feedback tee (130 kOhm rhigh, 600 fF MIM to VSS, 650 kOhm rhigh), two-inverter buffer |
 
 Each device carries the reason for its size beside it. The sizes come from the decks in
 `tb/sizing/`, which `make sizing` reruns. `ip/bank.sp` is generated by `ip/bank.py`, which holds
 the bank's sizes; `make netlists` rebuilds it and signoff compares the rebuilt copy with the
-committed one. The source and the restorer are not drawn yet, so their internal nets carry
-estimated wire loads, labelled as estimates in the netlists. The core carries none: the sign-off
-simulates its extracted netlist.
+committed one. The schematics carry no estimated wire loads: every block is drawn, and the
+sign-off simulates its extracted netlist.
 
 ## Layout
 
+| block | script | size (um) | area (um2) | wiring capacitance (fF) |
+|---|---|---|---|---|
+| jqr_isrc | `layout/isrc.py` | 205.11 x 155.20 | 31,833 | 1107 |
+| jqr_core | `layout/core.py` | 72.35 x 140.50 | 10,165 | 494 |
+| jqr_restorer | `layout/restorer.py` | 34.30 x 44.70 | 1,533 | 52 |
+
+Sizes are the bounding boxes that `make layout` prints, areas and wiring capacitance the figures
+of signoff's lvs and pex checks in the CI run. `layout/pcells.py` writes each script's kit PCells
+(pmos, nmos, cmim, rhigh, rppd, ntap1, ptap1, via_stack) with KLayout's Python, one build at a
+time, and each gdstk script places them and draws the wiring, wells, taps and port labels into
+`build/layout/`. Each block has a configuration of kind analog of its own, which runs the kit's
+KLayout DRC and netgen LVS on it, extracts it with wiring capacitance (`parasitics = "c"`), holds
+one row on the block alone and catches one layout slip by lvs. `make rules` measures two rules
+with a script of the project's own on every block: every part of an N+ area outside a well lies
+within 20 um of a substrate tie, and the spacing beside wide lines.
+
 ![The drawn core](doc/core_layout.png)
 
-`layout/pcells.py` writes the kit's own PCells (pmos, nmos, cmim, ntap1, ptap1, via_stack) with
-KLayout's Python, and `layout/core.py` (gdstk) places them and draws the wiring, wells, taps and
-port labels (VRING, VTUNE, CODE2, CODE1, CODE0, TAP, VSS) into `build/layout/jqr_core.gds`. One
-tile holds a stage, its varactor and its bank group; it is placed five times in the same
-orientation, the ring wires run the same length from tile to tile, the wrap from N5 to N1 included,
-and the bank units form one regular array of identical units. The core measures
-72.35 um by 140.50 um, 10,165 um2 (the bounding box that `make layout` prints). `signoff/core.toml` runs the kit's KLayout DRC and netgen LVS on it, extracts it with
-wiring capacitance (`parasitics = "c"`), and holds the coarse span and the off-switch voltage on
-the extracted core alone; `signoff/jinquietring.toml` simulates that extracted core inside the
-schematics of the source and the restorer in every full-oscillator testbench.
+The core: one tile holds a stage, its varactor and its bank group; it is placed five times in the
+same orientation, the ring wires run the same length from tile to tile, the wrap from N5 to N1
+included, and the bank units form one regular array of identical units. Its port labels are
+VRING, VTUNE, CODE2, CODE1, CODE0, TAP and VSS.
+
+![The drawn source](doc/isrc_layout.png)
+
+The source: the four 75 um filter MIMs form a 2 x 2 array with the 2 pF delay MIM beside it, and
+the devices sit in the channel between them. The mirror is one row of 23 identical units with the
+diode's unit at its centre and a shorted dummy at each end, and the cascode a second row of the
+same shape around its reference unit; the two rows share one n-well on VDD. The 21 rppd
+degeneration units form one row with the diode's unit in the middle. The filter resistor is one
+straight 203 um rhigh, and the delay resistor two identical straight segments. The bypass pair
+sits in an n-well of its own on vdiode. VRING leaves on a 2 um Metal4 strap.
+
+![The drawn restorer](doc/restorer_layout.png)
+
+The restorer: the six rhigh segments of the tee stand side by side, all alike; the first inverter
+has its header and its footer beside it, the buffer is next to OUT and the coupling MIM next to
+IN, and the tee's 600 fF MIM sits above. Magic puts each rhigh body's capacitance to VSS on a net
+of its own, which connects to nothing; the tee's spread line capacitance still reaches the
+simulation through the kit's rhigh model, which carries the body's area and perimeter capacitance
+to its substrate terminal.
+
+The pictures come from `layout/picture.py` on `build/layout/`.
 
 ## Testbenches
 
-Every testbench uses the fixture in `tb/fixture.sp`: IREF is an ideal 10 uA sink with 5 MOhm and
-1 pF beside it, VTUNE comes through 10 kOhm with 10 pF to VSS, CODE and EN are driven by
-sg13g2_buf_2 cells with 100 ps input edges, and OUT drives four sg13g2_inv_1, each with a fan-out of
-one, and 20 fF of wire. The drivers and load cells run from their own supply at the corner's VDD,
-so the IP's power excludes them. Every transient testbench but startup starts enabled from the
-operating point, with one ring node held at 0 V for the operating point only.
+Every testbench of the whole oscillator uses the fixture in `tb/fixture.sp`: IREF is an ideal
+10 uA sink with 5 MOhm and 1 pF beside it, VTUNE comes through 10 kOhm with 10 pF to VSS, CODE and
+EN are driven by sg13g2_buf_2 cells with 100 ps input edges, and OUT drives four sg13g2_inv_1, each
+with a fan-out of one, and 20 fF of wire. The drivers and load cells run from their own supply at
+the corner's VDD, so the IP's power excludes them. Every transient testbench but startup starts
+enabled from the operating point, with one ring node held at 0 V for the operating point only. The
+command testbenches write their fixture decks with one writer, `quietring/fixture.py`.
+
+No testbench reads a device of a drawn block by name, because extraction renumbers the devices and
+splits their fingers. The model takes the ring current as the sum of the channel currents of the
+source's pMOS with a channel end on VRING, found by their connections in the netlist it is given,
+and the restorer_loop testbench finds the tee's last rhigh segment by its terminal on FB. Probes
+reach only nets of a drawn block's own level (VRING, TAP, the restorer's A and FB, the source's
+vdiode and vgate).
 
 | testbench | kind | figures |
 |---|---|---|
-| clock | deck `tb/clock.sp`, post `quietring.post` | f_mhz, swing_pct, out_duty_pct, power_mw at code 4 and 0.6 V; beside them VRING, the source's VSD - VDSAT margins (least over the last cycles) and the filter's leakage drop |
-| startup | deck `tb/startup.sp`, post `quietring.post` | an enabled reference run, then four enable edges: after a long disable, after EN-low pulses of 30 ns and 300 ns while running, and 4 us after a 1 us supply ramp; for each the start time (first of eight full-swing cycles), the frequency error 2 us after the edge against the reference, and the time to settle within 1% |
-| restorer_loop | deck `tb/restorer_loop.sp` | unity-gain frequency and phase margin of the restorer's self-bias loop, by double injection at the break, output loaded by four inverters |
+| clock | deck `tb/clock.sp`, post `quietring.post` | f_mhz, swing_pct, out_duty_pct, power_mw at code 4 and 0.6 V; beside them VRING and the filter's leakage drop |
+| startup | command `quietring.startup` | an enabled reference run, then four enable edges, each a run of its own: after a long disable, after EN-low pulses of 30 ns and 300 ns while running, and 4 us after a 1 us supply ramp; for each the start time (first of eight full-swing cycles), the frequency error 2 us after the edge against the reference, and the time to settle within 1% |
+| restorer_loop | command `quietring.restorer_loop` | unity-gain frequency and phase margin of the restorer's self-bias loop, by double injection at the tee's last segment, found by its connections in whatever view signoff supplies, output loaded by four inverters |
 | tune | command `quietring.tune` | trim search: every code at 0.3 and 0.9 V, then VTUNE from 0.3 to 0.9 V in 30 mV steps at the chosen code and both neighbours; each code's live window, the 64 MHz setting interpolated on the grid and confirmed by one run, then gain, duty and pushing there, and the largest code step as a share of the fine ranges |
 | model | command `quietring.model` | the frequency and phase-noise model (`doc/model.rst`): its own 64 MHz search from C(v) and at most three transients, the model's frequency against the transient's, every phase-noise term at 1 MHz and the estimate, from small-signal and `.noise` runs at snapshots of the oscillation and two transients for df/dI |
-| core_span (`signoff/core.toml`) | deck `tb/core_span.sp` | the extracted core alone on 200 uA through a real source impedance: f(code 0) / f(code 7) at 0.6 V and the largest voltage across an off bank switch |
+| core_span (`signoff/core.toml`) | deck `tb/core_span.sp` | the core alone on 200 uA through a real source impedance: f(code 0) / f(code 7) at 0.6 V and the largest voltage across an off bank switch |
+| isrc (`signoff/isrc.toml`) | deck `tb/isrc.sp` | the source alone with VRING held at 0.55 V, EN high and the fixture's reference: output current noise at 1 MHz in pA^2/Hz, and the output compliance, how far above 0.65 V VRING can rise before the current falls by 0.1% |
+| restorer_duty (`signoff/restorer.toml`) | deck `tb/restorer_duty.sp`, post `quietring.post` | the restorer alone, IN driven through 2 kOhm by a 64 MHz trapezoid from 0 to 0.48 V with 1.6 ns edges, OUT loaded as in the fixture: OUT duty over the last eight cycles of 2 us |
+| margins (`tb/corners/crossings.toml`, `make margins`) | deck `tb/corners/margins.sp` | the source devices' VSD, VDSAT and margins in the whole oscillator, on the schematic only |
 
 Run counts of one `signoff run signoff/jinquietring.toml`, and the wall time of one run in the CI
-run above, from its folder's file times (each ngspice runs one thread in its own folder):
+run above, from its folder's file times (each ngspice runs one thread in its own folder, and the
+commands run `JQR_JOBS`, default 2, at a time):
 
-| testbench | runs | wall time of one run |
+| testbench | runs | wall time |
 |---|---|---|
-| clock | 3 corners and 20 mismatch samples at tt | about 70 s |
-| startup | 3 corners, five transients each | about 19 min |
-| restorer_loop | 3 corners | about 1 s |
-| tune | 3 corners, 77 or 78 transients each, two side by side (`JQR_JOBS`, default 2) | about 20 min |
-| model | 3 corners, 4 or 5 transients and the small-signal and `.noise` runs each, two side by side (`JQR_JOBS`, default 2), 149 to 168 s of ngspice CPU | about 3 min |
+| clock | 3 corners and 20 mismatch samples at tt, 300 ns each | 22 to 34 s a run |
+| startup | 3 corners, five transients each | 483 to 533 s a corner, its longest run (the supply ramp) 363 to 392 s |
+| restorer_loop | 3 corners | about 1 s a corner |
+| tune | 3 corners, 77 or 78 transients each | 752 to 782 s a corner |
+| model | 3 corners, 4 or 5 transients and the small-signal and `.noise` runs each, 91 to 101 s of ngspice CPU | 116 to 147 s a corner |
 
-In the same CI run the spec check of this configuration reported 1300 s and its fault check (the
-restorer fault and the filter bypass fault) 122 s. `signoff run signoff/core.toml` reported drc
-9 s, lvs 2 s, extraction 2 s, core_span at three corners 37 s and the layout fault 3 s.
+The drawn source is simulated from its extraction with each device's fingers merged back into one
+device, which keeps Magic's wiring capacitance: Magic writes its 237 fingers as devices of their
+own, and merged they are 23. At tt the clock testbench gave 60.340 MHz, 50.836% duty and
+0.27253 mW on the merged netlist against 60.338 MHz, 50.844% and 0.27252 mW on Magic's, in 21 s
+of CPU instead of 35 s (`signoff sim ... clock --corner tt` on both). The core and the restorer are
+simulated as Magic writes them.
 
 Waveform measurements are in `quietring/measure.py`. A missing, empty, cut-off or garbled record
 is an error. A complete record without a steady clock gives swing 0 and no frequency. Swing is the
@@ -261,13 +342,21 @@ smallest peak-to-peak over the last eight cycles.
 ## Faults
 
 Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project; it
-is never a switch in the product.
+is never a switch in the product. A circuit fault in a drawn block patches its schematic and its
+layout script alike, so the patched copy still passes lvs and its simulation sees the slip.
 
 | patch | what it breaks | caught by |
 |---|---|---|
-| `tests/faults/restorer_feedback.patch` | the restorer's feedback taken from the buffer's middle node, so the self-bias loop latches | `spec:function` (clock swing) in `signoff/jinquietring.toml` |
-| `tests/faults/filter_bypass.patch` | the source's filter bypass driven from delayb, one inverter early in its delay chain, so it shorts the filter resistor while EN is high | `spec:source_noise_term` (the model's source term) in `signoff/jinquietring.toml` |
+| `tests/faults/restorer_feedback.patch` | the restorer's feedback taken from the buffer's middle node, so the self-bias loop latches | `spec:function` (clock swing) in `signoff/jinquietring.toml`, rebuilt by `make layout` |
+| `tests/faults/filter_bypass.patch` | the source's filter bypass driven from delayb, one inverter early in its delay chain, so it shorts the filter resistor while EN is high | `spec:source_noise_term` (the model's source term) in `signoff/jinquietring.toml`, rebuilt by `make layout merged`, and `spec:source_noise` in `signoff/isrc.toml` |
 | `tests/faults/bank_unit_strap.patch` | one bank unit's strap to its switch left out of `layout/core.py` | lvs in `signoff/core.toml` |
+| `tests/faults/isrc_strap.patch` | the strap on net xref, between the diode's drains and the reference cascode's sources, left out of `layout/isrc.py` | lvs in `signoff/isrc.toml` |
+| `tests/faults/restorer_strap.patch` | the Metal5 strap from the tee MIM's lower plate to VSS left out of `layout/restorer.py` | lvs in `signoff/restorer.toml` |
+
+With the degeneration the bypass slip moves the model's source term only to -116.4, -117.3 and
+-115.9 dBc/Hz at tt, ss_cold and ff_hot, from about -120, so `source_noise_term` holds the term at
+-117.7 dBc/Hz, the term of a source at its 4e-23 A^2/Hz budget with the plan's df/dI of
+0.29 MHz/uA (`doc/failures.rst`, "Bypass fault inside the source-term row").
 
 There is no logic block: CODE and EN drive transistor gates directly, so there is no RTL, no flow
 and no logic fault.
@@ -282,15 +371,18 @@ and with every instance of the block, and stops with a message and a non-zero ex
 missing, extra or duplicate ports, a block defined twice, a block with no view, a missing file or
 an instance with the wrong node count. It never falls back to another view. The records of `make
 tuning-curves`, `make startup-waveform`, `make phase-noise` and `make model-codes` run on its
-output, so their extracted figures come through it; `tests/test_assemble.py` runs it on the
+output, so their extracted figures come through it (with the core extracted and the source and
+the restorer as schematics, as those records were made); `tests/test_assemble.py` runs it on the
 made-up netlists in `tests/cases/assemble/`. signoff's own runs take their netlists from signoff.
 
 ## Documents
 
 - `doc/datasheet.rst`: the reference manual for integration, with every figure's view and run.
 - `doc/model.rst`: the frequency and phase-noise model, its equations and its rows.
-- `doc/design_review.rst`: the review of the plan and of the landed schematic, with the test or run
-  that covers each finding.
+- `doc/design_review.rst`: the reviews of the plan, of the landed schematic and of the plan for the
+  drawn source and restorer, with the test or run that covers each finding.
+- `doc/source.rst`: the current source's degeneration, its headroom and its noise at every corner
+  and crossing.
 - `doc/corners.rst`: the crossings, transitions and mismatch records, with their runs.
 - `doc/tuning_curves.csv`, `doc/startup_ss_cold.rst`, `doc/phase_noise.csv`, `doc/model_codes.rst`:
   the long records, each written by its make target.
