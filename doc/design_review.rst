@@ -215,7 +215,8 @@ Minor findings
      - The filter is 34 pF of cap_cmim (about 22,500 um2), since a thick-oxide capacitor sits in
        depletion at this bias, with 600 kOhm of rhigh (1.2 MOhm in the plan, halved for the
        leakage tail of R3.2).
-     - No check yet. The area is counted when the source is drawn.
+     - The drawn source takes 31,833 um2 against its budget of 35,000 (``layout/isrc.py`` stops
+       over budget; lvs area in ``signoff/isrc.toml``, CI).
 
 Drawing the source and the restorer
 -----------------------------------

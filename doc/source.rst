@@ -247,3 +247,19 @@ everywhere. Without the degeneration the same cascode margin was 89 mV and the n
 71 pA^2/Hz at the three corners. A drawn source has no transistor that a testbench can probe by
 name, so the margins are kept on the schematic and the compliance, measured at the port, stands
 for them on the extracted source.
+
+The drawn source
+----------------
+
+``layout/isrc.py`` draws the source: the mirror as one row of identical units with the diode's unit
+at its centre and a dummy at each end, the cascode as a second such row around its reference
+unit, the degeneration units in one row with the diode's unit in the middle, and the filter's four
+MIMs as one 2 x 2 array. Extracted (``signoff/isrc.toml``, CI run), its noise at 1 MHz is 32.99,
+27.89 and 39.60 pA^2/Hz at tt, ss_cold and ff_hot, and its output compliance 188.5, 82.9 and
+279.4 mV, within 0.1 pA^2/Hz and 1 mV of the schematic.
+
+The degeneration also raises the reference diode's impedance, which sets how fast the filtered
+gate follows the diode while the bypass is on, so the gate recovers more slowly from a short
+disable. In the whole oscillator the frequency error 2 us after a 30 ns EN-low pulse is 0.34% at
+ss_cold and 0.48% at ff_hot (CI, startup, drawn), against at most 0.18% before the degeneration
+and the 1% of ``enable_error``.

@@ -383,12 +383,18 @@ def ring_routes(tiles, top_y):
     return routes
 
 
-def draw_core(pcells_path, target):
-    library = gdstk.read_gds(str(pcells_path))
+def read_pcells(path, names):
+    """The cells that layout/pcells.py wrote, by name; every one of names must be there."""
+    library = gdstk.read_gds(str(path))
     cells = {cell.name: cell for cell in library.cells}
-    missing = [name for name in DEVICES + ["unit"] + list(TIES) + list(VIA_STACKS) if name not in cells]
+    missing = [name for name in names if name not in cells]
     if missing:
-        raise SystemExit(f"error: {pcells_path} lacks {', '.join(missing)}; run layout/pcells.py first")
+        raise SystemExit(f"error: {path} lacks {', '.join(missing)}; run layout/pcells.py first")
+    return cells
+
+
+def draw_core(pcells_path, target):
+    cells = read_pcells(pcells_path, PCELLS)
     devices = {name: Device(cells[name]) for name in DEVICES}
 
     tile = draw_tile(cells, devices)

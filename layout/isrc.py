@@ -4,7 +4,7 @@ from pathlib import Path
 
 import gdstk
 
-from core import Device, Drawing, snap, write
+from core import Device, Drawing, read_pcells, snap, write
 
 # device sizes, as in ip/isrc.sp (um)
 MIRROR_UNIT = {"w": 18.0, "l": 1.5, "ng": 4}
@@ -571,11 +571,7 @@ def draw_labels(d):
 
 
 def draw_isrc(pcells_path, target):
-    library = gdstk.read_gds(str(pcells_path))
-    cells = {cell.name: cell for cell in library.cells}
-    missing = [name for name in PCELLS if name not in cells]
-    if missing:
-        raise SystemExit(f"error: {pcells_path} lacks {', '.join(missing)}; run layout/pcells.py first")
+    cells = read_pcells(pcells_path, PCELLS)
 
     top = gdstk.Cell("jqr_isrc")
     d = Layout(top, cells)

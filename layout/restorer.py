@@ -3,7 +3,7 @@ from pathlib import Path
 
 import gdstk
 
-from core import Device, Drawing, snap, write
+from core import Device, Drawing, read_pcells, snap, write
 
 # device sizes, as in ip/restorer.sp (um)
 MOS_L = 0.13
@@ -173,11 +173,7 @@ def draw_strip(d, devices):
 
 
 def draw_restorer(pcells_path, target):
-    library = gdstk.read_gds(str(pcells_path))
-    cells = {cell.name: cell for cell in library.cells}
-    missing = [name for name in PCELLS if name not in cells]
-    if missing:
-        raise SystemExit(f"error: {pcells_path} lacks {', '.join(missing)}; run layout/pcells.py first")
+    cells = read_pcells(pcells_path, PCELLS)
     if len(COLUMNS) * COLUMN_PITCH != STRIP_WIDTH:
         raise SystemExit("error: STRIP_WIDTH does not hold the columns in layout/restorer.py")
     devices = {name: Device(cells[name]) for name in MOS}

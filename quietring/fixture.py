@@ -12,6 +12,15 @@ class SimulationError(Exception):
     pass
 
 
+def signoff_environment():
+    """Run folder, header, netlist and supply of a command testbench that signoff runs."""
+    try:
+        return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                float(os.environ["SIGNOFF_VDD"]))
+    except KeyError as error:
+        raise SimulationError(f"{error.args[0]} is not set; run this through signoff") from None
+
+
 def spiceinit():
     lines = ["set num_threads=1"]
     lines += [f"osdi {path}" for path in sorted((KIT / "libs.tech/ngspice/osdi").glob("*.osdi"))]

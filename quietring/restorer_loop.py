@@ -12,6 +12,7 @@ import sys
 from pathlib import Path
 
 from quietring import fixture
+from quietring.fixture import SimulationError
 from quietring.netlist import NetlistError, flatten, read_subcircuits
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -122,11 +123,9 @@ echo "unity_mhz = $&unity"
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        print(f"error: {error.args[0]} is not set; run this through signoff", file=sys.stderr)
+        folder, header, netlist, _ = fixture.signoff_environment()
+    except SimulationError as error:
+        print(f"error: {error}", file=sys.stderr)
         return 2
     try:
         lines, cut = opened(netlist)

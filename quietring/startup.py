@@ -73,12 +73,9 @@ def deck(label, includes):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        supply = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as error:
-        print(f"error: {error.args[0]} is not set; run this through signoff", file=sys.stderr)
+        folder, header, netlist, supply = fixture.signoff_environment()
+    except SimulationError as error:
+        print(f"error: {error}", file=sys.stderr)
         return 2
     jobs = int(os.environ.get("JQR_JOBS", JOBS))
     includes = [header, netlist, ROOT / "ip/vco.sp"]

@@ -125,12 +125,9 @@ def write_sweep(path, curves):
 
 def main():
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        supply = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as error:
-        print(f"error: {error.args[0]} is not set; run this through signoff", file=sys.stderr)
+        folder, header, netlist, supply = fixture.signoff_environment()
+    except SimulationError as error:
+        print(f"error: {error}", file=sys.stderr)
         return 2
     jobs = int(os.environ.get("JQR_JOBS", JOBS))
     bench = Bench(folder, header, netlist, supply, jobs)

@@ -37,7 +37,7 @@ layout yet, so the area of the whole IP is not known; the three blocks take 43,5
 
 | command | what it does |
 |---|---|
-| `make run` | sets up what a fresh clone needs (the Python packages, the generated bank netlist, the three layouts and the source's merged extraction), then simulates the whole oscillator with every block drawn at typical: the clock testbench, then the five enable edges of the startup testbench, a line for each run |
+| `make run` | sets up what a fresh clone needs (the Python packages, the generated bank netlist, the three layouts and the source's merged extraction), then simulates the whole oscillator with every block drawn at typical: the clock testbench, then the five enable edges of the startup testbench, with a line before each testbench and signoff's line of figures after it |
 | `make test` | the README's test command: the same set-up, the latch-up and wide-metal rules on every drawn block, pytest, `signoff/pending`, then `signoff run` on every configuration in `signoff/` |
 | `make trim` | the trim search at typical (the tune testbench, about ten minutes) |
 | `make layout` | the kit's PCells through KLayout's Python (`$PYTHON_EXE`), then the drawings of the core, the restorer and the source, into `build/layout/` |
@@ -55,8 +55,9 @@ layout yet, so the area of the whole IP is not known; the three blocks take 43,5
 | `make attempts` | reruns the recorded sizing attempts at the coarse span from `tb/attempts/` on the schematic core at ff_hot and ss_cold (`doc/attempts/`) |
 | `make sizing CORNER=tt` | reruns the gm/ID, delay and check decks of `tb/sizing/` at a corner (tt, ss_cold, ff_hot, ss_hot, ff_low_hot) |
 
-On a fresh clone of this revision `make run` took 5 min 51 s on this machine with nothing else
-running, and printed the clock testbench's figures after about 2 minutes.
+On a fresh clone of revision 87e4a68, whose simulations are those of this revision, `make run`
+took 5 min 51 s on this machine with nothing else running, and printed the clock testbench's
+figures after about 2 minutes.
 
 The project needs `signoff`, the sign-off command installed on the machine, besides ngspice 45,
 Python 3.11 with the packages in `requirements.txt`, KLayout's Python module under `$PYTHON_EXE`,
