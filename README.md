@@ -65,9 +65,15 @@ and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs what it can and cal
 `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failure stands in `signoff/pending`, which `make test` prints before the runs.
 
+The whole `.ci/run` of revision aa3cbbd on a clean clone with an empty HOME took 17 min 38 s on
+this machine's 8 cores (113 min 30 s of CPU, user plus system, from `time`), within the 30-minute
+aim. It ended SIGNOFF PASS for `signoff/jinquietring.toml`, `signoff/isrc.toml` and
+`signoff/restorer.toml` and SIGNOFF OPEN for `signoff/core.toml` on the coarse span alone. A CI
+run of revision 331288f, with the same circuits, took 18 min 27 s.
+
 ## Results
 
-Figures from the CI run of this revision (`.ci/run` on a clean clone with an empty HOME, which
+Figures from the CI run of revision aa3cbbd (`.ci/run` on a clean clone with an empty HOME, which
 ran `signoff run` on every configuration in `signoff/` through `make test`). The views:
 
 | view | what was simulated |
@@ -323,11 +329,17 @@ commands run `JQR_JOBS`, default 2, at a time):
 
 | testbench | runs | wall time |
 |---|---|---|
-| clock | 3 corners and 20 mismatch samples at tt, 300 ns each | 22 to 34 s a run |
-| startup | 3 corners, five transients each | 483 to 533 s a corner, its longest run (the supply ramp) 363 to 392 s |
+| clock | 3 corners and 20 mismatch samples at tt, 300 ns each | 20 to 36 s a run |
+| startup | 3 corners, five transients each | 529 to 539 s a corner, its longest run (the supply ramp) 384 to 417 s |
 | restorer_loop | 3 corners | about 1 s a corner |
-| tune | 3 corners, 77 or 78 transients each | 752 to 782 s a corner |
-| model | 3 corners, 4 or 5 transients and the small-signal and `.noise` runs each, 91 to 101 s of ngspice CPU | 116 to 147 s a corner |
+| tune | 3 corners, 77 or 78 transients each | 803 to 844 s a corner |
+| model | 3 corners, 4 or 5 transients and the small-signal and `.noise` runs each, 86 to 104 s of ngspice CPU | 114 to 152 s a corner |
+
+In the same CI run the spec check of `signoff/jinquietring.toml` reported 846 s and its fault
+check (the restorer fault and the filter bypass fault, each rebuilt from its patched layout) 97 s.
+`signoff/core.toml` reported 22 s for core_span at three corners, `signoff/isrc.toml` 5 s for its
+noise row and 7 s for its two faults, and `signoff/restorer.toml` 44 s for its duty row; drc took
+5 to 7 s on each block and lvs and extraction 2 s or less.
 
 The drawn source is simulated from its extraction with each device's fingers merged back into one
 device, which keeps Magic's wiring capacitance: Magic writes its 237 fingers as devices of their
