@@ -19,7 +19,8 @@ SIZING := $(patsubst tb/sizing/%.sp,%,$(wildcard tb/sizing/*.sp))
 all: test
 
 # what a fresh machine needs before any run: the Python packages, the generated netlist, the layouts
-setup: build/requirements.stamp netlists layout merged
+# and the top's abstract
+setup: build/requirements.stamp netlists layout merged lef
 
 build/requirements.stamp: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -44,7 +45,8 @@ netlists: build/ip/bank.sp
 build/ip/bank.sp: ip/bank.py
 	$(PYTHON) ip/bank.py $@
 
-# the drawn blocks: each script's kit PCells from KLayout's Python, then its gdstk drawing
+# the drawn blocks: each script's kit PCells from KLayout's Python, then its gdstk drawing; then the
+# top, which places the three and draws the wires between them
 layout:
 	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} layout/pcells.py layout/core.py build/layout/pcells.gds
 	$(PYTHON) layout/core.py build/layout
@@ -52,6 +54,19 @@ layout:
 	$(PYTHON) layout/restorer.py build/layout
 	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} layout/pcells.py layout/isrc.py build/layout/pcells_isrc.gds
 	$(PYTHON) layout/isrc.py build/layout
+	$(PYTHON) layout/vco.py build/layout
+
+# the top's abstract, written by Magic from its GDS (layout/lef.tcl)
+.PHONY: lef pictures
+lef: layout
+	magic -dnull -noconsole -T $(KIT)/libs.tech/magic/ihp-sg13g2.tech layout/lef.tcl
+
+# pictures of the drawn blocks and the top for the documents
+pictures: layout
+	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} layout/picture.py build/layout/jqr_core.gds doc/core_layout.png
+	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} layout/picture.py build/layout/jqr_restorer.gds doc/restorer_layout.png
+	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} layout/picture.py build/layout/jqr_isrc.gds doc/isrc_layout.png
+	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} layout/picture.py build/layout/jqr_vco.gds doc/vco_layout.png
 
 # the drawn source as Magic extracts it, then its fingers merged back into one device each, which
 # the sign-off simulates (quietring/merge.py); kept out of make layout, whose faults break the match
@@ -60,12 +75,13 @@ merged:
 	signoff extract signoff/isrc.toml jqr_isrc
 	$(PYTHON) -m quietring.merge build/extracted/jqr_isrc.spice build/merged/jqr_isrc.spice
 
-# latch-up tie distance and the wide-metal spacing rules on every drawn block, after make layout
+# latch-up tie distance and the wide-metal spacing rules on every drawn block and the top, after make layout
 .PHONY: rules
 rules:
 	$(PYTHON) layout/rules.py build/layout/jqr_core.gds jqr_core --absent TopMetal2
 	$(PYTHON) layout/rules.py build/layout/jqr_restorer.gds jqr_restorer --absent TopMetal2
 	$(PYTHON) layout/rules.py build/layout/jqr_isrc.gds jqr_isrc --absent TopMetal2
+	$(PYTHON) layout/rules.py build/layout/jqr_vco.gds jqr_vco --absent TopMetal2
 
 pytest:
 	$(PYTHON) -m pytest -q tests
