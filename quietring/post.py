@@ -1,4 +1,4 @@
-"""Figures of the clock, startup and restorer testbenches from their wrdata records."""
+"""Figures of the clock, vco_duty, startup and restorer testbenches from their wrdata records."""
 
 import argparse
 import os
@@ -17,8 +17,12 @@ def window_mean(time, value, start, end):
     return np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0])
 
 
-def clock_figures(folder, supply, stop):
-    columns = read_wrdata(folder / "clock.txt", stop)
+def clock_figures(folder, supply, stop, record="clock.txt", vring="v(xbench.xdut.vring)"):
+    columns = read_wrdata(folder / record, stop)
+    wanted = ["v(out)", "i(vdd)"] + ([vring] if vring else [])
+    missing = [name for name in wanted if name not in columns]
+    if missing:
+        raise WaveformError(f"{record} has no {', '.join(missing)} column")
     time, out = columns["time"], columns["v(out)"]
     result = clock(time, out, supply)
     figures = {"swing_pct": 100 * result.swing / supply}
@@ -31,7 +35,8 @@ def clock_figures(folder, supply, stop):
         end = time[-1]
         start = end - result.cycles / result.frequency
     figures["power_mw"] = 1e3 * supply * -window_mean(time, columns["i(vdd)"], start, end)
-    figures["vring_v"] = window_mean(time, columns["v(xbench.xdut.vring)"], start, end)
+    if vring:
+        figures["vring_v"] = window_mean(time, columns[vring], start, end)
     return figures
 
 
@@ -80,7 +85,7 @@ def startup_figures(folder, supply, stop, enable, label, reference):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of a testbench run.")
-    parser.add_argument("bench", choices=["clock", "startup", "restorer"])
+    parser.add_argument("bench", choices=["clock", "vco", "startup", "restorer"])
     parser.add_argument("--stop", type=float, help="transient stop time of the clock or restorer deck")
     parser.add_argument("--record", action="append", default=[],
                         help="startup record as NAME:ENABLE:STOP, times in seconds")
@@ -100,6 +105,11 @@ def main(argv=None):
             if arguments.stop is None:
                 raise WaveformError("the clock record needs its stop time")
             figures = list(clock_figures(folder, supply, arguments.stop).items())
+        elif arguments.bench == "vco":
+            # the drawn top as one extracted block: its record holds top-level nets only
+            if arguments.stop is None:
+                raise WaveformError("the vco_duty record needs its stop time")
+            figures = list(clock_figures(folder, supply, arguments.stop, "vco_duty.txt", None).items())
         elif arguments.bench == "restorer":
             if arguments.stop is None:
                 raise WaveformError("the restorer record needs its stop time")
