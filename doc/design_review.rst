@@ -311,3 +311,43 @@ Drawing the source and the restorer
        layouts and the merged source first; ``make run`` runs the clock and the start-up at tt,
        and ``make trim`` the trim search.
      - ``make run`` on a fresh clone.
+   * - R4.10
+     - The three blocks' GDS files reuse kit cell names (vss_tie, via_m1_m4) for cells that
+       differ, so a top that read them as they are would have merged unlike cells under one name.
+     - serious
+     - ``layout/vco.py`` renames each block's kit cells after the block as it reads them.
+     - lvs of ``signoff/vco.toml``, 149 devices and 9 ports matched on the flattened IP (CI vco).
+   * - R4.11
+     - TAP loads N1 alone, so every femtofarad of the top's TAP wire skews the ring.
+     - minor
+     - TAP is a 19.6 um, 2 um wide TopMetal1 wire straight from the restorer's IN plate to the first
+       tile's N1 strap. It adds 2.51 fF: 65.73 fF of wiring on the net in the top's extraction,
+       against 62.08 fF on TAP in the core alone and 1.13 fF on IN in the restorer alone.
+     - pex of ``signoff/vco.toml`` and ``signoff extract`` of the core and the restorer; duty row
+       ``vco_duty`` on the flattened IP (51.00, 51.45 and 50.69% at tt, ss_cold and ff_hot, CI vco).
+   * - R4.12
+     - Magic's abstract cut each power pin down to the span between the two TopVia1 columns around
+       its label (VSS 52 um of a 317 um strap), and in ``-dnull`` mode ignored every ``port``
+       command ("Box must be present") while exiting 0, so the pins had no direction or use.
+     - serious
+     - Every TopVia1 sits in a tab off a clear TopMetal1 band, and ``layout/lef.tcl`` selects the
+       top cell before the port commands and exits non-zero on a missing cell or label.
+     - The lef check of ``signoff/vco.toml`` (9 pins, no metal outside a PIN or OBS, CI vco); the
+       pin table of the datasheet, read from ``build/layout/jqr_vco.lef``.
+   * - R4.13
+     - A flattened top gives no nested net to probe, so the clock testbench and its post, which read
+       VRING inside the IP and hold one ring node at 0 V for the operating point, cannot run on it.
+     - minor
+     - ``tb/vco_duty.sp`` records OUT and the supply current alone and starts the ring by stepping
+       CODE0 from code 5 to code 4 at 1 ns; the post's ``vco`` mode reads those two columns and
+       stops on a missing one.
+     - ``vco_duty`` in ``signoff/vco.toml`` (CI vco); ``tests/test_post_vco.py``.
+   * - R4.14
+     - After an enable edge the restorer's self-bias settles slowly from FB held low: on the
+       flattened IP at ss_cold the duty was 53.18% 1 us after the edge, 51.82% at 1.5 us and 51.41%
+       at 2 us.
+     - minor
+     - The datasheet's enable sequence gives the duty's settling after EN rises; the duty row runs
+       from the enabled operating point.
+     - Duty testbench from an enable edge on the flattened IP at ss_cold, run once while the top's
+       testbench was written (not kept in CI).

@@ -161,6 +161,37 @@ Switch riser too close to a code riser
    After that move a switch's Metal2 source riser came within 0.08 um of the neighbouring code riser's
    via stack (M2.b). The source riser now sits 0.3 um further right.
 
+Top
+---
+
+VSS strap too close to the source's delay MIM
+   The first floorplan left 1.0 um between the bottom VSS strap and the source, which put the strap
+   1.58 um from the delay MIM's TopMetal1 plate against the 1.64 um of TM1.b (drc of
+   ``signoff/vco.toml``). The gap is now 1.2 um.
+
+Power pins cut short in the abstract
+   With the TopVia1s inside the TopMetal1 straps, Magic's ``lef write -hide`` wrote VSS only from
+   x = 132.31 to 184.69 um and VDD from 133.15 to 165.85 um, the span between the two via columns
+   around each label. Every TopVia1 now sits in a tab off a clear band, and both pins run along the
+   whole edge.
+
+Port commands ignored by Magic
+   In ``-dnull`` mode every ``port`` command of the abstract script printed "Box must be present" and
+   did nothing, while Magic still exited 0, so the pins carried no direction or use. ``layout/lef.tcl``
+   now selects the top cell after loading it and exits non-zero on a missing cell or label.
+
+Abstract built after the check that needs it
+   signoff's lvs of ``signoff/vco.toml`` takes the port order from the listed LEF and stopped with "there
+   is no file build/layout/jqr_vco.lef". ``make setup`` now runs ``make lef``.
+
+Duty of the whole IP measured from an enable edge
+   The first duty testbench of the flattened IP started from an enable edge. The restorer's self-bias
+   starts from FB held low, so at ss_cold the duty was still 53.18% at 1 us, 51.82% at 1.5 us and
+   51.41% at 2 us, at about 8 minutes of CPU a corner. The testbench now starts enabled from the
+   operating point and steps CODE0 from code 5 to code 4 at 1 ns, which moves the balanced ring off
+   its DC point without setting a net inside the IP. Its duty moves 0.23 points from 300 to 600 ns at
+   ss_cold and 0.13 at tt.
+
 Restorer
 --------
 
@@ -184,6 +215,11 @@ Self-bias loop crossing over at the signal
 
 Measurement
 -----------
+
+Clock post without VRING
+   The clock post raised a KeyError on a record without the nested VRING probe, which a flattened top
+   cannot give. It now stops with a clear error on a missing column, and its ``vco`` mode reads OUT and
+   the supply current alone (``tests/test_post_vco.py``).
 
 Fine range taken at the range's ends
    The trim search first judged a code's fine range by its frequencies at 0.3 and 0.9 V and the gain

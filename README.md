@@ -10,6 +10,11 @@ switched by nMOS for the coarse range. An AC-coupled inverter, self-biased throu
 and a MIM, restores a ring node to a full-swing clock. The main figure is phase noise at 1 MHz
 offset.
 
+The whole IP is drawn: 316.76 x 167.60 um, 53,089 um2 against the architecture's budget of 55,000
+um2, with its pins at the bottom and top edges and VSS and VDD on TopMetal1 straps along them.
+
+![The whole IP, jqr_vco](doc/vco_layout.png)
+
 ```
  IREF (10 uA sink) --+
  EN -----------------+--> jqr_isrc (drawn) --- VRING (200 uA) --+
@@ -30,19 +35,21 @@ offset.
                                                                 OUT --> 4 x sg13g2_inv_1
 ```
 
-All three leaf blocks are drawn. The top level, jqr_vco, is a netlist that wires them and has no
-layout yet, so the area of the whole IP is not known; the three blocks take 43,531 um2 together.
+All three leaf blocks are drawn, and the top level, jqr_vco, places them and draws the wires
+between them (`layout/vco.py`). Its abstract, `build/layout/jqr_vco.lef`, is written by `make lef`.
 
 ## Use
 
 | command | what it does |
 |---|---|
-| `make run` | sets up what a fresh clone needs (the Python packages, the generated bank netlist, the three layouts and the source's merged extraction), then simulates the whole oscillator with every block drawn at typical: the clock testbench, then the five enable edges of the startup testbench, with a line before each testbench and signoff's line of figures after it |
+| `make run` | sets up what a fresh clone needs (the Python packages, the generated bank netlist, the layouts, the source's merged extraction and the top's abstract), then simulates the whole oscillator with every block drawn at typical: the clock testbench, then the five enable edges of the startup testbench, with a line before each testbench and signoff's line of figures after it |
 | `make test` | the README's test command: the same set-up, the latch-up and wide-metal rules on every drawn block, pytest, `signoff/pending`, then `signoff run` on every configuration in `signoff/` |
 | `make trim` | the trim search at typical (the tune testbench, about ten minutes) |
-| `make layout` | the kit's PCells through KLayout's Python (`$PYTHON_EXE`), then the drawings of the core, the restorer and the source, into `build/layout/` |
+| `make layout` | the kit's PCells through KLayout's Python (`$PYTHON_EXE`), then the drawings of the core, the restorer and the source, and the top that places them, into `build/layout/` |
+| `make lef` | the top's abstract, `build/layout/jqr_vco.lef`, written by Magic from its GDS (`layout/lef.tcl`) |
+| `make pictures` | the layout pictures in `doc/` from `build/layout/` (`layout/picture.py`) |
 | `make merged` | `signoff extract` of the drawn source, then its fingers merged back into one device each (`quietring/merge.py`), into `build/merged/jqr_isrc.spice` |
-| `make rules` | `layout/rules.py` on every drawn block: every part of an N+ area outside a well within 20 um of a substrate tie, and the spacing beside wide lines |
+| `make rules` | `layout/rules.py` on every drawn block and the top: every part of an N+ area outside a well within 20 um of a substrate tie, and the spacing beside wide lines |
 | `make margins` | the source devices' VSD, VDSAT and margins in the whole oscillator at the three corners and the eight crossings, on the schematic (`doc/source.rst`) |
 | `make source-noise` | the source's output noise at 1 MHz split by device, on the schematic at tt, ss_cold and ff_hot (`doc/source.rst`) |
 | `make crossings` | clock, startup, restorer_loop, isrc and tune at the eight crossings of the ranges (`doc/corners.rst`) |
@@ -79,6 +86,7 @@ ran `signoff run` on every configuration in `signoff/` through `make test`). The
 | view | what was simulated |
 |---|---|
 | drawn | the three leaf blocks extracted with their wiring capacitance (`parasitics = "c"`): jqr_core and jqr_restorer as Magic extracts them, jqr_isrc as Magic extracts it with each device's fingers merged back into one device (`quietring/merge.py`), inside the fixture's kit cells |
+| whole IP flat | the top's layout extracted flat with its top wires (`parasitics = "c"`) in `signoff/vco.toml`, inside the fixture's kit cells |
 | core alone, source alone, restorer alone | the same extracted block in its own testbench, in `signoff/core.toml`, `signoff/isrc.toml` and `signoff/restorer.toml` |
 | model | the frequency and phase-noise model, from its own runs of the drawn blocks (`doc/model.rst`) |
 
@@ -106,6 +114,7 @@ project" and jqr_core and jqr_restorer "extracted by Magic".
 | largest voltage across an off bank switch (V) | at most 1.5 | 1.011 | 1.118 | 0.869 | core alone |
 | source output current noise at 1 MHz (pA^2/Hz) | at most 40 | 32.99 | 27.89 | 39.60 | source alone |
 | source output compliance above 0.65 V (mV) | printed | 188.5 | 82.9 | 279.4 | source alone |
+| OUT duty at code 4, 0.6 V, whole IP flat (%) | 45 to 55 | 51.00 | 51.45 | 50.69 | whole IP flat |
 | restorer duty from a 0.48 V, 64 MHz drive (%) | 48 to 52 | 49.96 | 49.79 | 49.99 | restorer alone |
 | phase noise at 1 MHz, estimate (dBc/Hz) | at most -105 | -115.64 | -116.03 | -115.17 | model |
 | phase noise at 1 MHz, typical (stretch, dBc/Hz) | at most -112 | -115.64 | | | model |
@@ -237,7 +246,7 @@ while the mirror gate recovers, and the frequency is within 1% 0.58 to 0.92 us a
 
 | cell | file | contents |
 |---|---|---|
-| jqr_vco | `ip/vco.sp` | top level, wires the leaves |
+| jqr_vco | `ip/vco.sp`, drawn by `layout/vco.py` | top level, places the leaves and wires them, holds no device |
 | jqr_isrc | `ip/isrc.sp`, drawn by `layout/isrc.py` | reference diode with a self-biased cascode, rppd source degeneration of the diode and the mirror, 600 kOhm and 34 pF gate filter with its bypass, 1:20 cascoded mirror, enable and VRING clamp |
 | jqr_core | `ip/core.sp`, drawn by `layout/core.py` | jqr_ring (`ip/ring.sp`) and jqr_bank (`ip/bank.sp`, generated by `ip/bank.py`) |
 | jqr_restorer | `ip/restorer.sp`, drawn by `layout/restorer.py` | 37.5 fF coupling MIM, first inverter with header and footer, feedback tee (130 kOhm rhigh, 600 fF MIM to VSS, 650 kOhm rhigh), two-inverter buffer |
@@ -255,6 +264,7 @@ sign-off simulates its extracted netlist.
 | jqr_isrc | `layout/isrc.py` | 205.11 x 155.20 | 31,833 | 1107 |
 | jqr_core | `layout/core.py` | 72.35 x 140.50 | 10,165 | 494 |
 | jqr_restorer | `layout/restorer.py` | 34.30 x 44.70 | 1,533 | 52 |
+| jqr_vco, the whole IP | `layout/vco.py` | 316.76 x 167.60 | 53,089 | 1734 |
 
 Sizes are the bounding boxes that `make layout` prints, areas and wiring capacitance the figures
 of signoff's lvs and pex checks in the CI run. `layout/pcells.py` writes each script's kit PCells
@@ -265,6 +275,39 @@ KLayout DRC and netgen LVS on it, extracts it with wiring capacitance (`parasiti
 one row on the block alone and catches one layout slip by lvs. `make rules` measures two rules
 with a script of the project's own on every block: every part of an N+ area outside a well lies
 within 20 um of a substrate tie, and the spacing beside wide lines.
+
+The top, `layout/vco.py`, reads the three blocks' GDS files, renames each block's kit cells after
+the block (the three files reuse names such as vss_tie for cells that differ), places them and
+draws only the wires between them. The source sits at the left, mirrored so that its VRING strap
+and EN track face the other blocks; the restorer stands beside it above the VRING run, and the core
+at the right with its buses towards the restorer. VRING runs 80.8 um at 4 um width, on Metal4 under
+the restorer and Metal5 over the core's buses. TAP is a 19.6 um, 2 um wide TopMetal1 wire from the
+restorer's IN plate straight to the first tile's N1 strap. VSS and VDD are clear TopMetal1 bands,
+5 um wide, along the bottom and top edges, with every TopVia1 in a tab off the band, and the signal
+pins end at the bottom and top edges on Metal2 and Metal4.
+
+The top's extraction in `signoff run signoff/vco.toml` puts 65.73 fF of wiring capacitance on TAP,
+the sum of every capacitor on the net; the core alone gives 62.08 fF on TAP and the restorer alone
+1.13 fF on IN (`signoff extract`), so the TAP wire adds 2.51 fF, 1.36 fF of it to VSS. N2 gains
+0.2 fF and N3 to N5 are unchanged, so N1 carries 3.4 to 3.7 fF more wiring than the other ring
+nodes, besides the restorer's 37.5 fF coupling MIM. The top's wires add 81 fF of wiring to the
+leaves' 1653 fF in all.
+
+The abstract (`make lef`, `layout/lef.tcl`) is written by Magic with `port makeall`, each port's
+direction and use, and `lef write -hide`. Each signal pin reaches the macro's edge, and no
+obstruction covers a pin on its layer.
+
+| pin | direction | use | side | layer | position along the edge (um) |
+|---|---|---|---|---|---|
+| IREF | input | signal | bottom | Metal4 | 160.58 to 160.98 |
+| EN | input | signal | bottom | Metal2 | 221.06 to 221.36 |
+| CODE0 | input | signal | bottom | Metal4 | 244.56 to 244.96 |
+| CODE1 | input | signal | bottom | Metal4 | 245.56 to 245.96 |
+| CODE2 | input | signal | bottom | Metal4 | 246.56 to 246.96 |
+| VTUNE | input | signal | bottom | Metal4 | 247.56 to 247.96 |
+| OUT | output | signal | top | Metal2 | 232.32 to 232.62 |
+| VSS | inout | ground | bottom | TopMetal1 | full width, 3.1 um deep |
+| VDD | inout | power | top | TopMetal1 | full width, 3.1 um deep |
 
 ![The drawn core](doc/core_layout.png)
 
@@ -301,7 +344,9 @@ Every testbench of the whole oscillator uses the fixture in `tb/fixture.sp`: IRE
 EN are driven by sg13g2_buf_2 cells with 100 ps input edges, and OUT drives four sg13g2_inv_1, each
 with a fan-out of one, and 20 fF of wire. The drivers and load cells run from their own supply at
 the corner's VDD, so the IP's power excludes them. Every transient testbench but startup starts
-enabled from the operating point, with one ring node held at 0 V for the operating point only. The
+enabled from the operating point, with one ring node held at 0 V for the operating point only,
+except vco_duty, which sets no net inside the IP and kicks the ring off its balanced point by
+stepping CODE0 from code 5 to code 4 at 1 ns. The
 command testbenches write their fixture decks with one writer, `quietring/fixture.py`.
 
 No testbench reads a device of a drawn block by name, because extraction renumbers the devices and
@@ -321,6 +366,7 @@ vdiode and vgate).
 | core_span (`signoff/core.toml`) | deck `tb/core_span.sp` | the core alone on 200 uA through a real source impedance: f(code 0) / f(code 7) at 0.6 V and the largest voltage across an off bank switch |
 | isrc (`signoff/isrc.toml`) | deck `tb/isrc.sp` | the source alone with VRING held at 0.55 V, EN high and the fixture's reference: output current noise at 1 MHz in pA^2/Hz, and the output compliance, how far above 0.65 V VRING can rise before the current falls by 0.1% |
 | restorer_duty (`signoff/restorer.toml`) | deck `tb/restorer_duty.sp`, post `quietring.post` | the restorer alone, IN driven through 2 kOhm by a 64 MHz trapezoid from 0 to 0.48 V with 1.6 ns edges, OUT loaded as in the fixture: OUT duty over the last eight cycles of 2 us |
+| vco_duty (`signoff/vco.toml`) | deck `tb/vco_duty.sp`, post `quietring.post vco` | the whole IP flattened from the top's layout, with the fixture's reference, drivers and OUT load, at code 4 and 0.6 V: OUT duty over the last eight cycles of 600 ns, with the frequency, swing and power beside it, from OUT and the supply current alone |
 | margins (`tb/corners/crossings.toml`, `make margins`) | deck `tb/corners/margins.sp` | the source devices' VSD, VDSAT and margins in the whole oscillator, on the schematic only |
 
 Run counts of one `signoff run signoff/jinquietring.toml`, and the wall time of one run in the CI
@@ -365,6 +411,7 @@ layout script alike, so the patched copy still passes lvs and its simulation see
 | `tests/faults/bank_unit_strap.patch` | one bank unit's strap to its switch left out of `layout/core.py` | lvs in `signoff/core.toml` |
 | `tests/faults/isrc_strap.patch` | the strap on net xref, between the diode's drains and the reference cascode's sources, left out of `layout/isrc.py` | lvs in `signoff/isrc.toml` |
 | `tests/faults/restorer_strap.patch` | the Metal5 strap from the tee MIM's lower plate to VSS left out of `layout/restorer.py` | lvs in `signoff/restorer.toml` |
+| `tests/faults/vco_wire.patch` | the Metal2 branch from the top's EN line to the source's EN track left out of `layout/vco.py`, so the source's enable sits on a net of its own | lvs in `signoff/vco.toml` |
 
 With the degeneration the bypass slip moves the model's source term only to -116.4, -117.3 and
 -115.9 dBc/Hz at tt, ss_cold and ff_hot, from about -120, so `source_noise_term` holds the term at
