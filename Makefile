@@ -177,7 +177,7 @@ SOURCE_NOISE_CORNERS ?= tt ss_cold ff_hot
 source-noise:
 	$(foreach corner,$(SOURCE_NOISE_CORNERS),$(PYTHON) -m quietring.noise_split --corner "$(corner) $(corner_$(corner))" &&) true
 
-# tuning curves and the start-up waveform on the extracted core, recorded outside CI into doc/
+# tuning curves, the start-up waveform and the model on the drawn leaves, recorded outside CI into doc/
 RECORDS_WORK := build/records
 RECORDS_TOP := $(RECORDS_WORK)/vco.sp
 TUNING_CORNERS ?= tt ss_cold ff_hot
@@ -187,10 +187,13 @@ STARTUP_SETTING ?= --code 2 --vtune 0.747
 
 .PHONY: tuning-curves startup-waveform records-netlist
 
-# the drawn core, extracted, in place of its schematic
-records-netlist: layout
+# every leaf in the view that the sign-off simulates: the core and the restorer as Magic extracts
+# them, the source with its fingers merged
+records-netlist: layout merged
 	signoff extract signoff/core.toml jqr_core
-	$(PYTHON) -m quietring.assemble --view jqr_core=extracted --out $(RECORDS_TOP)
+	signoff extract signoff/restorer.toml jqr_restorer
+	$(PYTHON) -m quietring.assemble --view jqr_isrc=merged --view jqr_core=extracted --view jqr_restorer=extracted \
+	  --out $(RECORDS_TOP)
 
 # every code at VTUNE 0.3 to 0.9 V in 50 mV steps, JQR_JOBS transients at a time
 tuning-curves: records-netlist
@@ -249,3 +252,41 @@ attempts:
 	  echo "wrote $$record"; \
 	  if grep -q '^error:' $$record; then status=1; fi; \
 	done; exit $$status
+
+# the 64 MHz setting found at 27 C held from -20 to 85 C at each process, and the frequency at the
+# reference +-5% at tt, recorded outside CI into doc/
+DRIFT_CONFIG := tb/drift/drift.toml
+DRIFT_WORK := build/work-drift
+DRIFT_PROCESSES ?= tt ss ff
+DRIFT_TEMPERATURES ?= m20 0 27 45 65 85
+DRIFT_REFERENCE ?= 0.95,1.05
+DRIFT_JOBS ?= 3
+DRIFT_SETTING := $(DRIFT_WORK)/setting.log
+drift_corners = $(call corners_commas,$(foreach temperature,$(DRIFT_TEMPERATURES),$(1)_$(temperature)))
+
+.PHONY: drift
+
+$(DRIFT_SETTING): $(wildcard ip/*.sp) tb/fixture.sp quietring/tune.py quietring/trim.py quietring/measure.py \
+  signoff/jinquietring.toml $(DRIFT_CONFIG) tb/drift/drift.corners.toml
+	@mkdir -p $(DRIFT_WORK)
+	JQR_JOBS=1 signoff sim $(DRIFT_CONFIG) tune --corner $(call corners_commas,$(addsuffix _27,$(DRIFT_PROCESSES))) \
+	  --samples 0 --out $(DRIFT_WORK)/setting -j $(DRIFT_JOBS) 2>&1 | tee $@.part
+	@for process in $(DRIFT_PROCESSES); do \
+	  $(PYTHON) -m quietring.transitions setting $@.part $${process}_27 || exit 2; done
+	mv $@.part $@
+
+drift: $(DRIFT_SETTING)
+	@rm -rf $(DRIFT_WORK)/temperature $(DRIFT_WORK)/reference; mkdir -p $(DRIFT_WORK)/temperature
+	@for process in $(DRIFT_PROCESSES); do \
+	  setting=$$($(PYTHON) -m quietring.transitions setting $(DRIFT_SETTING) $${process}_27) || exit 2; \
+	  echo "signoff sim $(DRIFT_CONFIG) drift --corner $(call drift_corners,$${process}) $$setting --samples 0 -j $(DRIFT_JOBS)"; \
+	  signoff sim $(DRIFT_CONFIG) drift --corner $(call drift_corners,$${process}) $$setting --samples 0 \
+	    --out $(DRIFT_WORK)/temperature/$$process -j $(DRIFT_JOBS) 2>&1 | tee $(DRIFT_WORK)/temperature/$$process.log; \
+	done
+	@setting=$$($(PYTHON) -m quietring.transitions setting $(DRIFT_SETTING) tt_27) || exit 2; \
+	  echo "signoff sim $(DRIFT_CONFIG) drift --corner tt_27 $$setting --at iref=$(DRIFT_REFERENCE) --samples 0 -j $(DRIFT_JOBS)"; \
+	  signoff sim $(DRIFT_CONFIG) drift --corner tt_27 $$setting --at iref=$(DRIFT_REFERENCE) --samples 0 \
+	    --out $(DRIFT_WORK)/reference -j $(DRIFT_JOBS) 2>&1 | tee $(DRIFT_WORK)/reference.log
+	$(PYTHON) -m quietring.drift --corners tb/drift/drift.corners.toml --setting $(DRIFT_SETTING) \
+	  --reference $(DRIFT_WORK)/reference.log $(foreach process,$(DRIFT_PROCESSES),--temperature $(DRIFT_WORK)/temperature/$(process).log) \
+	  --rst doc/drift.rst --png doc/drift.png --made-by "make drift"

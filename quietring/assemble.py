@@ -12,7 +12,9 @@ from quietring.netlist import NetlistError, call_errors, read_netlist, where
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "ip" / "vco.sp"
 EXTRACTED = ROOT / "build" / "extracted"
-VIEWS = ("schematic", "extracted")
+MERGED = ROOT / "build" / "merged"
+VIEWS = ("schematic", "extracted", "merged")
+WRITERS = {"extracted": "signoff extract writes it", "merged": "make merged writes it"}
 
 
 class AssemblyError(Exception):
@@ -124,9 +126,10 @@ def top_cell(netlist):
     return cell
 
 
-def assemble(top=TOP, views=None, extracted=EXTRACTED):
+def assemble(top=TOP, views=None, extracted=EXTRACTED, merged=MERGED):
     """The include lines and top cell for the given views, after every port and instance check."""
     views = dict(views or {})
+    folders = {"extracted": Path(extracted), "merged": Path(merged)}
     try:
         netlist = read_netlist(top)
     except NetlistError as error:
@@ -155,18 +158,18 @@ def assemble(top=TOP, views=None, extracted=EXTRACTED):
         if view == "schematic":
             chosen[block] = schematic
             continue
-        path = Path(extracted) / f"{block}.spice"
+        path = folders[view] / f"{block}.spice"
         if not path.is_file():
-            errors.append(f"{block}: the extracted view {shown(path)} is missing "
-                          f"(signoff extract writes it); no other view is taken in its place")
+            errors.append(f"{block}: the {view} view {shown(path)} is missing "
+                          f"({WRITERS[view]}); no other view is taken in its place")
             continue
         try:
             found = read_netlist(path).subcircuits
         except NetlistError as error:
-            errors.append(f"{block}: extracted view: {error}")
+            errors.append(f"{block}: {view} view: {error}")
             continue
         if block not in found:
-            errors.append(f"{block}: the extracted view {shown(path)} does not define {block}")
+            errors.append(f"{block}: the {view} view {shown(path)} does not define {block}")
             continue
         chosen[block] = found[block]
     if errors:
@@ -240,15 +243,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--top", default=str(TOP), help="file holding the top cell and the schematics' includes")
     parser.add_argument("--view", action="append", default=[], metavar="BLOCK=VIEW",
-                        help="schematic (the default) or extracted")
+                        help="schematic (the default), extracted (signoff extract) or merged (make merged)")
     parser.add_argument("--extracted", default=str(EXTRACTED), help="folder of the extracted netlists")
+    parser.add_argument("--merged", default=str(MERGED), help="folder of the extractions with fingers merged")
     parser.add_argument("--out", required=True)
     arguments = parser.parse_args(argv)
 
     out = Path(arguments.out)
     command = shlex.join(["python3", "-m", "quietring.assemble", *(sys.argv[1:] if argv is None else argv)])
     try:
-        assembly = assemble(arguments.top, parse_views(arguments.view), arguments.extracted)
+        assembly = assemble(arguments.top, parse_views(arguments.view), arguments.extracted, arguments.merged)
     except AssemblyError as error:
         # a netlist left from an earlier run would be taken in place of the one asked for
         out.unlink(missing_ok=True)

@@ -39,6 +39,10 @@ CODES = range(8)
 VOLTAGES = [round(0.3 + 0.05 * index, 4) for index in range(13)]
 
 
+DRAWN = {"jqr_isrc": "merged", "jqr_core": "extracted", "jqr_restorer": "extracted"}
+DRAWN_LABEL = "drawn leaves: core and restorer extracted, source extracted with fingers merged"
+
+
 class RecordError(Exception):
     pass
 
@@ -83,6 +87,8 @@ def view_label(netlist):
         raise RecordError(str(error)) from None
     if set(views.values()) == {"schematic"}:
         return "schematic", views
+    if views == DRAWN:
+        return DRAWN_LABEL, views
     if views.get("jqr_core") == "extracted" and all(
             view == "schematic" for block, view in views.items() if block != "jqr_core"):
         return "extracted core", views
@@ -173,7 +179,7 @@ def plot_tuning(path, corners, points, label, made_by):
     for axis in axes:
         handles.update(zip(*reversed(axis.get_legend_handles_labels())))
     figure.legend(handles.values(), handles.keys(), fontsize=7, loc="center right")
-    figure.suptitle(f"Frequency against VTUNE, {label}, from {made_by}", fontsize=9)
+    figure.suptitle(f"Frequency against VTUNE, from {made_by}\n{label}", fontsize=9)
     figure.tight_layout(rect=(0, 0, 1 - 1.0 / figure.get_figwidth(), 1))
     figure.savefig(path)
     plt.close(figure)
@@ -276,7 +282,7 @@ def plot_startup(path, columns, corner, code, vtune, started, label, made_by):
     axes[-1, 0].set_xlabel("time (us)")
     axes[-1, 1].set_xlabel("time (us), first part")
     start_text = f"start {started * 1e6:.3f} us after EN (red)" if started is not None else "no start found"
-    figure.suptitle(f"Start-up at {corner.name}, code {code}, VTUNE {vtune:.3f} V, {label}, from {made_by}\n"
+    figure.suptitle(f"Start-up at {corner.name}, code {code}, VTUNE {vtune:.3f} V, from {made_by}\n{label}\n"
                     f"EN rises at {EDGE * 1e9:.0f} ns (grey), {start_text}", fontsize=8)
     figure.tight_layout()
     figure.savefig(path)
@@ -288,13 +294,12 @@ def startup_rst(path, corner, code, vtune, label, views, figures, made_by, argv,
     blocks = ", ".join(f"{block} {view}" for block, view in views.items())
     opening = textwrap.fill(
         f"The whole oscillator starts at {corner.name} ({corner.describe()}) with code {code} and VTUNE "
-        f"{vtune:.3f} V, the 64 MHz setting that the trim search found at this corner. The view is the "
-        f"{label} ({blocks}). EN is held low from the operating point, so VRING and every ring node start "
+        f"{vtune:.3f} V, the 64 MHz setting that the trim search found at this corner. EN is held low from the operating point, so VRING and every ring node start "
         f"at 0 V, and rises at {EDGE * 1e9:.0f} ns through the fixture's driver, as at the first enable edge "
         f"of the startup testbench. The start time and the error come from ``quietring.measure`` on OUT, "
         f"the error against a separate run at the same setting that starts enabled from the operating "
         f"point.", width=100)
-    rows = "\n".join(f"   * - {name}\n     - {value}" for name, value in figures)
+    rows = "\n".join(f"   * - {name}\n     - {value}" for name, value in [("view", f"{label} ({blocks})"), *figures])
     closing = textwrap.fill(
         "The left column shows the whole record as the band between the least and greatest value, the "
         "right column the first part. The grey line is the enable edge and the red line the start, the "

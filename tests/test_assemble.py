@@ -98,6 +98,27 @@ def test_good_extracted_runs_in_ngspice(tmp_path):
     assert "v(out) = " in simulation.stdout
 
 
+def test_good_merged_beside_extracted(tmp_path):
+    result, out = run(tmp_path, *extracted("good"), "--merged", str(CASES / "good" / "merged"),
+                      "--view", "jqr_a=merged")
+    assert result.returncode == 0, result.stderr
+    text = out.read_text()
+    assert f".include {CASES / 'good' / 'merged' / 'jqr_a.spice'}" in text
+    assert f".include {CASES / 'good' / 'extracted' / 'jqr_b.spice'}" in text
+    assert "leaf_a.sp" not in text and "leaf_b.sp" not in text
+    assert assemble.read_views(out) == {"jqr_a": "merged", "jqr_b": "extracted"}
+
+
+def test_missing_merged_file(tmp_path):
+    out = tmp_path / "top.sp"
+    out.write_text("* left from an earlier run\n")
+    result, out = run(tmp_path, "--merged", str(CASES / "missing_file"), "--view", "jqr_a=merged")
+    assert result.returncode != 0
+    assert "jqr_a: the merged view" in result.stderr and "is missing" in result.stderr
+    assert "make merged writes it" in result.stderr
+    assert not out.exists()
+
+
 def test_project_schematic(tmp_path):
     result, out = run(tmp_path, top=ROOT / "ip" / "vco.sp")
     assert result.returncode == 0, result.stderr

@@ -24,6 +24,9 @@ def test_view_label(tmp_path):
     assert records.view_label(path)[0] == "extracted core"
     path.write_text("* views: jqr_isrc=schematic jqr_core=schematic jqr_restorer=schematic\n")
     assert records.view_label(path)[0] == "schematic"
+    path.write_text("* views: jqr_isrc=merged jqr_core=extracted jqr_restorer=extracted\n")
+    assert records.view_label(path)[0] == ("drawn leaves: core and restorer extracted, source extracted "
+                                           "with fingers merged")
 
 
 def test_netlist_without_views_line(tmp_path):
