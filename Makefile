@@ -108,6 +108,7 @@ CORNERS_JOBS ?= 2
 CORNERS_VIEW ?=
 SETTING := $(CORNERS_WORK)/setting.log
 corners_empty :=
+corners_comma := ,
 corners_commas = $(subst $(corners_empty) $(corners_empty),$(strip ,),$(strip $(1)))
 corners_pairs = $(if $(1),$(call corners_commas,$(wordlist 1,2,$(1))) $(call corners_pairs,$(wordlist 3,$(words $(1)),$(1))))
 
@@ -154,7 +155,7 @@ transitions: $(SETTING)
 	$(PYTHON) -m quietring.transitions events --corners $(call corners_commas,$(TRANSITION_CORNERS)) \
 	  $(CORNERS_WORK)/transitions/*.log > $(CORNERS_WORK)/transitions/results.rst
 	$(PYTHON) -m quietring.plot_transition $(CORNERS_WORK)/transitions doc/transition_worst.png \
-	  --view "$(if $(CORNERS_VIEW),schematic,extracted core)"
+	  --view "$(if $(CORNERS_VIEW),schematic,drawn leaves: core and restorer extracted$(corners_comma) source extracted with fingers merged)"
 	@echo "results in $(CORNERS_WORK)/transitions/results.rst"
 
 # start-up and duty under fixed-seed mismatch at each corner's nominal 64 MHz setting
@@ -183,7 +184,7 @@ RECORDS_TOP := $(RECORDS_WORK)/vco.sp
 TUNING_CORNERS ?= tt ss_cold ff_hot
 STARTUP_CORNER ?= ss_cold
 # the trim search's 64 MHz setting at ss_cold
-STARTUP_SETTING ?= --code 2 --vtune 0.747
+STARTUP_SETTING ?= --code 2 --vtune 0.7464
 
 .PHONY: tuning-curves startup-waveform records-netlist
 

@@ -5,17 +5,24 @@ The rows of the specification are held in CI at tt, ss_cold and ff_hot. Three ma
 whole oscillator further, outside CI, and their results are recorded on this page: ``make
 crossings`` at the crossings of the supply, temperature and process ranges, ``make transitions``
 through code, enable and tuning events while running, and ``make mismatch`` under fixed-seed
-mismatch. Every figure here comes from the extracted core: the drawn jqr_core (ring, varactors and
-bank), extracted with ``parasitics = "c"``, inside the schematics of the source, the restorer and
-the fixture's cells. These records were made before the source and the restorer were drawn and
-before the source had its degeneration, and have not been rerun since. Each run's last line names
-the blocks it ran as schematics. The source's headroom and noise at the same crossings, on the
-schematic of the degenerated source, are in ``doc/source.rst``.
+mismatch. Every figure here names its run and its view. The crossings' clock, startup, restorer_loop
+and isrc testbenches and the mismatch census were rerun on the drawn leaves: core and restorer
+extracted, source extracted with fingers merged, which is the netlist that the sign-off simulates.
+jqr_core and jqr_restorer are taken as Magic extracts them with ``parasitics = "c"``, and jqr_isrc
+as Magic extracts it with each device's fingers merged back into one device
+(``quietring/merge.py``), all inside the fixture's kit cells. The ``cells.spice`` of every run names
+each leaf's view ("extracted by the project" for the source, "extracted by Magic" for the core and
+the restorer). The trim search at the crossings and the transitions were not rerun, and keep the
+view they were made on, the extracted core inside the schematics of the source and the restorer,
+before the source had its degeneration. The source's headroom at the crossings, on the schematic of
+the degenerated source, is given in "The current source: headroom and noise", section Headroom.
 
 The targets share the configuration ``tb/corners/crossings.toml``. It includes the sign-off
-configuration, so it runs the same cells and testbenches, and adds the crossing corners
+configuration, so it runs the same cells, views and testbenches, and adds the crossing corners
 (``tb/corners/crossings.limits.toml``), the transitions, start and duty testbenches and two
-mismatch rows that only print. It lies outside ``signoff/``, so CI never runs it. Each target
+mismatch rows that only print. It lies outside ``signoff/``, so CI never runs it. Every search
+and start-up here runs one ngspice at a time (``JQR_JOBS=1``), which takes the tune testbench past
+its 45 minutes on this machine, so the configuration sets ``patience = 3``. Each target
 writes its generated tables to ``build/work-crossings/TARGET/results.rst``; the tables below hold
 the same runs' printed figures, rounded, with the figures grouped by name.
 
@@ -74,21 +81,22 @@ res, cap and hbt corners, all three alike.
      - 27
      - typical
 
-``make crossings`` ran clock, startup and restorer_loop at every crossing in one command, then
-tune at every crossing in a second, four corners at a time with one ngspice process each
-(``JQR_JOBS=1``). The target now also runs the source's own testbench (isrc) in the first command;
-its figures at the crossings are in ``doc/source.rst``.
+``make crossings`` runs clock, startup, restorer_loop and isrc at every crossing in one command,
+then tune at every crossing in a second, ``CORNERS_JOBS`` corners at a time with one ngspice each
+(``JQR_JOBS=1``). ``CROSSINGS="..."`` on the make line narrows the corners. On the drawn leaves
+the first command ran as the first step of ``JQR_JOBS=1 make crossings CORNERS_JOBS=3``, with
+``JQR_JOBS=1`` in the environment so that the startup testbench also ran one ngspice at a time:
 
 .. code-block:: sh
 
-   signoff sim tb/corners/crossings.toml clock startup restorer_loop \
-     --corner ss_cold_high,ss_hot_low,ff_hot_low,ff_cold_high,ff_wcs,ss_bcs,sf,fs --samples 0 -j 4
-   JQR_JOBS=1 signoff sim tb/corners/crossings.toml tune \
-     --corner ss_cold_high,ss_hot_low,ff_hot_low,ff_cold_high,ff_wcs,ss_bcs,sf,fs --samples 0 -j 4
+   signoff sim tb/corners/crossings.toml clock startup restorer_loop isrc \
+     --corner ss_cold_high,ss_hot_low,ff_hot_low,ff_cold_high,ff_wcs,ss_bcs,sf,fs --samples 0 -j 3
 
-``CROSSINGS="..."`` on the make line narrows the corners, and ``CORNERS_JOBS`` sets the number of
-runs at a time (``make crossings CORNERS_JOBS=4`` made the figures below). The first command gave,
-on the extracted core:
+It ran before the configuration had its ``patience``. At ff_cold_high the startup testbench's
+first four transients took 29.5 minutes, and its 30-minute time-out stopped it in the enabled
+reference run, so that corner has no start-up figures from this command.
+
+The first command gave, on the drawn leaves:
 
 .. list-table::
    :header-rows: 1
@@ -103,41 +111,41 @@ on the extracted core:
      - sf
      - fs
    * - frequency at code 4, 0.6 V (MHz)
-     - 57.00
-     - 55.97
-     - 63.74
+     - 56.97
+     - 55.92
+     - 63.76
      - 64.88
-     - 60.31
-     - 60.86
-     - 60.11
-     - 60.21
+     - 60.32
+     - 60.82
+     - 60.12
+     - 60.17
    * - output swing (% of VDD)
-     - 101.3
-     - 101.6
-     - 100.6
-     - 100.8
-     - 100.4
-     - 102.2
+     - 101.2
      - 100.9
-     - 101.1
+     - 100.5
+     - 100.6
+     - 100.3
+     - 101.7
+     - 100.7
+     - 100.8
    * - output duty (%)
-     - 50.86
-     - 50.92
-     - 51.00
-     - 50.98
-     - 50.93
-     - 51.11
-     - 51.33
-     - 50.68
+     - 50.73
+     - 50.79
+     - 50.83
+     - 50.77
+     - 50.76
+     - 51.01
+     - 50.94
+     - 50.69
    * - supply power (mW)
-     - 0.293
-     - 0.235
+     - 0.292
+     - 0.234
      - 0.259
-     - 0.345
-     - 0.366
+     - 0.343
+     - 0.364
      - 0.233
-     - 0.274
      - 0.273
+     - 0.272
    * - VRING (V)
      - 0.605
      - 0.582
@@ -147,96 +155,115 @@ on the extracted core:
      - 0.604
      - 0.540
      - 0.560
-   * - mirror VSD - VDSAT, least over the last cycles (mV)
-     - 92
-     - 64
-     - 34
-     - 60
-     - 70
-     - 56
-     - 63
-     - 64
-   * - cascode VSD - VDSAT, least over the last cycles (mV)
-     - 360
-     - 89
-     - 227
-     - 491
-     - 430
-     - 158
-     - 294
-     - 280
    * - filter resistor leakage drop (mV)
-     - 0.20
-     - 0.22
-     - 0.59
-     - 0.38
-     - 0.66
+     - 0.21
+     - 0.21
+     - 0.56
+     - 0.39
+     - 0.73
      - 0.14
      - 0.48
      - 0.24
    * - start-up from EN, worst of four enables (us)
-     - 0.271
-     - 0.179
-     - 0.129
-     - 0.191
-     - 0.244
-     - 0.131
-     - 0.194
-     - 0.165
+     - 0.264
+     - 0.186
+     - 0.118
+     - not measured
+     - 0.248
+     - 0.127
+     - 0.189
+     - 0.170
    * - largest frequency error 2 us after an enable edge (%)
-     - 0.18
-     - 0.11
-     - 0.17
-     - 0.08
-     - 0.52
-     - 0.15
-     - 0.29
-     - 0.05
+     - 0.13
+     - 0.21
+     - 0.43
+     - not measured
+     - 0.42
+     - 0.68
+     - 0.23
+     - 0.26
    * - longest time to settle within 1% after an enable edge (us)
-     - 0.83
+     - 1.09
+     - 1.14
+     - 0.79
+     - not measured
      - 0.89
-     - 0.64
-     - 0.63
-     - 0.71
-     - 0.80
-     - 0.71
-     - 0.77
+     - 1.08
+     - 0.90
+     - 0.98
    * - restorer loop unity-gain frequency (MHz)
-     - 3.89
-     - 4.16
-     - 7.82
-     - 7.09
-     - 4.12
-     - 6.78
-     - 5.33
-     - 5.20
+     - 3.93
+     - 4.18
+     - 7.83
+     - 7.11
+     - 4.13
+     - 6.86
+     - 5.38
+     - 5.23
    * - restorer loop phase margin (deg)
-     - 66.9
-     - 72.1
+     - 67.6
+     - 72.6
+     - 72.3
+     - 67.6
+     - 73.5
+     - 65.4
+     - 69.6
+     - 70.4
+   * - source output current noise at 1 MHz (pA^2/Hz)
+     - 27.9
+     - 34.7
+     - 39.5
+     - 31.7
+     - 34.9
+     - 31.7
+     - 33.0
+     - 33.0
+   * - source output compliance above 0.65 V (mV)
+     - 302.4
+     - 52.2
      - 71.9
-     - 67.2
-     - 73.2
-     - 65.2
-     - 69.0
-     - 69.9
+     - 315.9
+     - 269.1
+     - 107.0
+     - 189.1
+     - 188.1
 
 The start-up figures are the worst of the startup testbench's four enable edges: after a long
 disable, after EN-low pulses of 30 ns and 300 ns while running, and 4 us after a 1 us supply ramp.
 Each error is taken against the steady frequency of a separate enabled run at the same corner.
 The largest voltage across an off bank switch is not printed by the clock testbench on the
-extracted core (``tool_nested_probe`` in ``signoff/pending``); ``signoff/core.toml`` holds it at
-the three sign-off corners.
+extracted core (``tool_nested_probe`` in ``signoff/pending``). ``signoff/core.toml`` holds it at
+the three sign-off corners. The source's VSD and VDSAT cannot be probed in its extracted netlist,
+so the margins that the earlier record printed here are kept on the schematic ("The current
+source: headroom and noise", section Headroom), and the source's output compliance at its port
+stands for them on the drawn source.
 
-Every row that this command prints was met at every crossing: swing 100.4% of VDD or more (ff_wcs),
-start-up 0.271 us or less (ss_cold_high), frequency error 2 us after an enable edge 0.52% or less
-(ff_wcs), supply power 0.366 mW or less (ff_wcs; the power row is stated at typical and only
-printed here), restorer loop crossover 7.82 MHz or lower (ff_hot_low) with 65.2 degrees of phase
-margin or more (ss_bcs). The error 2 us after EN is largest at ff_wcs, where fast, leaky gates meet
-the high rhigh corner: the filter resistor's leakage drop (0.66 mV) is the largest there, and it
-rebuilds through 600 kOhm and 34 pF (about 20 us) after the bypass lets go. The mirror's headroom is
-least at ff_hot_low (34 mV over VDSAT) and the cascode's at ss_hot_low (89 mV).
+Every row that this command prints was met at every crossing where it ran: swing 100.3% of VDD or
+more (ff_wcs), start-up 0.264 us or less (ss_cold_high), frequency error 2 us after an enable edge
+0.68% or less (ss_bcs, after the 30 ns EN-low pulse), supply power 0.364 mW or less (ff_wcs; the
+power row is stated at typical and only printed here), restorer loop crossover 7.83 MHz or lower
+(ff_hot_low) with 65.4 degrees of phase margin or more (ss_bcs). The source's output noise at
+1 MHz stays at 39.5 pA^2/Hz or less (ff_hot_low), and its output compliance is least at ss_hot_low
+(52 mV) and ff_hot_low (72 mV), as on the schematic.
 
-The second command, the trim search at every crossing, gave on the extracted core:
+Against the earlier record (extracted core inside the schematic source and restorer, before the
+source's degeneration), the frequency, power and VRING agree within 0.05 MHz, 0.002 mW and 1 mV at
+every crossing, the swing within 0.7% of VDD, and the restorer loop within 0.7 degrees and
+0.08 MHz. The duty is up to 0.4 points nearer 50% (sf), and the start-up differs by 0.011 us at
+most. The error 2 us after an enable edge has grown after the 30 ns EN-low pulse: 0.68% at ss_bcs,
+0.43% at ff_hot_low and 0.26% at fs, against 0.15%, 0.17% and 0.05% before, while ff_wcs went from
+0.52% to 0.42%. The time to settle within 1% is 0.79 to 1.14 us, against 0.63 to 0.89 us. The
+degeneration raises the reference diode's impedance, so the filtered mirror gate recovers more
+slowly after the bypass, as the CI run of revision aa3cbbd also shows on the drawn leaves at ss_cold and ff_hot (0.34% and 0.48%
+after a 30 ns pulse). Every error stays within the 1% of ``enable_error``.
+
+The second command, the trim search at every crossing, was not rerun on the drawn leaves. It was
+started at six crossings (without sf and fs, to end within the record's time) and stopped after
+40 minutes, with 54 to 65 of the 78 transients of the first three crossings done, and it left no
+figures. The table below is the earlier record's, on the extracted core inside the schematic
+source and restorer, before the source's degeneration. On the drawn leaves the search was rerun
+at ss_cold and ff_hot only (section Transitions), where it agrees with the earlier record within
+0.001 V at ss_cold and picks code 4 in place of code 5 at ff_hot. The earlier record gave:
 
 .. list-table::
    :header-rows: 1
@@ -314,13 +341,13 @@ The second command, the trim search at every crossing, gave on the extracted cor
      - 47.4
      - 52.4
 
-Every tune row was met at every crossing: 64 MHz 4.33 MHz or more inside the chosen code's live
-window (ss_cold_high), fine gain 29.8 to 33.6 MHz/V, duty 50.84 to 51.31%, pushing 2.27 %/V or less
-(ff_wcs) and the largest code step 66.0% of the fine ranges or less (ss_cold_high), against 70%.
-A first run of this command, on the source before its enable change, stopped at ff_hot_low: its
-pushing run, with the source at 1.32 V and EN still at the fixture's 1.08 V, held no steady clock
-(``doc/failures.rst``, "Enable taken at the driver's level"). Every figure on this page comes from
-the runs after that change.
+In the earlier record every tune row was met at every crossing: 64 MHz 4.33 MHz or more inside the
+chosen code's live window (ss_cold_high), fine gain 29.8 to 33.6 MHz/V, duty 50.84 to 51.31%,
+pushing 2.27 %/V or less (ff_wcs) and the largest code step 66.0% of the fine ranges or less
+(ss_cold_high), against 70%. A first run of this command, on the source before its enable change,
+stopped at ff_hot_low: its pushing run, with the source at 1.32 V and EN still at the fixture's 1.08
+V, held no steady clock (``doc/failures.rst``, "Enable taken at the driver's level"). Every figure
+on this page comes from the runs after that change.
 
 Transitions
 -----------
@@ -367,7 +394,16 @@ of EN.
 ``make transitions`` first runs tune at ss_cold and ff_hot (``JQR_JOBS=1 signoff sim
 tb/corners/crossings.toml tune --corner ff_hot,ss_cold --samples 0 -j 2``) and keeps its output in
 ``build/work-crossings/setting.log`` until the circuit, the search or the configuration changes.
-It then runs the eight events at each corner with that setting:
+``make mismatch`` takes the same setting. On the drawn leaves, that command (``make
+build/work-crossings/setting.log CORNERS_JOBS=2``) put 64 MHz at code 2 and 0.7464 V at ss_cold
+(63.999 MHz, 4.57 MHz inside the live window of 0.39 to 0.90 V, 32.2 MHz/V) and at code 4 and
+0.5994 V at ff_hot (64.000 MHz, 4.56 MHz inside 0.30 to 0.81 V, 30.6 MHz/V), in 77 transients at
+each corner. On the extracted core inside the schematic source and restorer it had given code 2
+and 0.7471 V at ss_cold and code 5 and 0.4657 V at ff_hot.
+
+The transitions below were not rerun on the drawn leaves. They come from ``make transitions
+CORNERS_JOBS=2`` on the extracted core inside the schematics of the source and the restorer,
+before the source's degeneration, at that earlier setting:
 
 .. code-block:: sh
 
@@ -376,9 +412,7 @@ It then runs the eight events at each corner with that setting:
    signoff sim tb/corners/crossings.toml transitions --corner ff_hot --at code=5 --at vtune=0.4657 \
      --at event=1,2,3,4,5,6,7,8 --samples 0 -j 2
 
-The tune runs on the extracted core put 64 MHz at code 2 and 0.7471 V at ss_cold (63.997 MHz,
-4.55 MHz inside the live window of 0.39 to 0.90 V) and at code 5 and 0.4657 V at ff_hot (64.001 MHz,
-4.57 MHz inside 0.30 to 0.81 V). ``make transitions CORNERS_JOBS=2`` gave, on the extracted core:
+They gave, on the extracted core:
 
 .. list-table::
    :header-rows: 1
@@ -434,7 +468,8 @@ ss_cold, with one rising edge before it, and 86.7 and 117.1 ns at ff_hot, with t
 
    The longest transition, EN low for 30 ns at ss_cold: OUT with EN offset above it, and the
    frequency error of every cycle against the reference from the start time on, with the 1% band
-   and the settling time marked (``make transitions``, extracted core).
+   and the settling time marked (``make transitions``, extracted core inside the schematic source
+   and restorer, not rerun on the drawn leaves).
 
 Mismatch
 --------
@@ -447,12 +482,12 @@ duty. The 2 us error after EN needs the full startup testbench, which the census
 
 .. code-block:: sh
 
-   signoff sim tb/corners/crossings.toml start duty --corner ss_cold --at code=2 --at vtune=0.7471 \
+   signoff sim tb/corners/crossings.toml start duty --corner ss_cold --at code=2 --at vtune=0.7464 \
      --samples 20 -j 2
-   signoff sim tb/corners/crossings.toml start duty --corner ff_hot --at code=5 --at vtune=0.4657 \
+   signoff sim tb/corners/crossings.toml start duty --corner ff_hot --at code=4 --at vtune=0.5994 \
      --samples 20 -j 2
 
-``make mismatch CORNERS_JOBS=2`` gave, on the extracted core (the worst value is the largest start
+``make mismatch CORNERS_JOBS=2`` gave, on the drawn leaves (the worst value is the largest start
 time, and the duty furthest from 50%):
 
 .. list-table::
@@ -468,47 +503,52 @@ time, and the duty furthest from 50%):
    * - start-up from EN (us)
      - ss_cold
      - 20
-     - 0.237
-     - 0.0058
-     - 0.247
+     - 0.238
+     - 0.0071
+     - 0.251
      - at most 2
    * - start-up from EN (us)
      - ff_hot
      - 20
-     - 0.134
-     - 0.0049
+     - 0.133
+     - 0.0069
      - 0.142
      - at most 2
    * - output duty (%)
      - ss_cold
      - 20
-     - 51.57
-     - 0.094
-     - 51.76
+     - 51.56
+     - 0.11
+     - 51.74
      - 45 to 55
    * - output duty (%)
      - ff_hot
      - 20
-     - 50.85
-     - 0.14
-     - 51.09
+     - 50.67
+     - 0.16
+     - 50.92
      - 45 to 55
 
-Every sample met the start-up and duty limits. The frequency of the enabled runs spread from 63.53
-to 64.41 MHz at ss_cold (sigma 0.25 MHz) and from 63.66 to 64.29 MHz at ff_hot (sigma 0.18 MHz), at
-a fixed setting. An earlier pass of this target, on the source before its enable change
-(``doc/failures.rst``), ran all its samples but its census step stopped with an error, because it
+Every sample met the start-up and duty limits. The frequency of the enabled runs spread from 63.67
+to 64.45 MHz at ss_cold (sigma 0.19 MHz) and from 63.71 to 64.37 MHz at ff_hot (sigma 0.16 MHz), at
+a fixed setting. The earlier census, on the extracted core inside the schematic source and
+restorer before the source's degeneration, at code 2 and 0.7471 V and at code 5 and 0.4657 V, gave
+worst start-up times of 0.247 and 0.142 us, worst duties of 51.76% and 51.09%, and frequency sigmas
+of 0.25 and 0.18 MHz. An earlier pass of the target on the source before its enable change
+(``doc/failures.rst``) ran all its samples, but its census step stopped with an error because it
 read the corner together with the setting (``ss_cold code=2.0 vtune=0.7471``) and so found no
-sample at ``ss_cold``; the census now takes the first word, and the table above is the target's
-own output after that fix.
+sample at ``ss_cold``. The census now takes the first word.
 
 Run time
 --------
 
-The three targets ran side by side on this machine's 8 cores: ``make crossings CORNERS_JOBS=4``
-beside the setting's tune (two ngspice), then beside ``make transitions CORNERS_JOBS=2`` and ``make
-mismatch CORNERS_JOBS=2``. CPU time is user plus system time of the whole make command, ngspice
-included, from ``time``.
+The runs on the drawn leaves shared this machine's 8 cores with other work, and never ran more than
+five ngspice at once between them: the first command of ``make crossings CORNERS_JOBS=3`` beside the
+setting's tune (two ngspice), then ``make mismatch CORNERS_JOBS=2`` beside the other records. One
+ngspice runs each transient on one thread, and a transient of the whole oscillator on the drawn
+leaves took 30 to 45 s for 250 ns. CPU time is user plus system time of the whole command, ngspice
+included, from ``time``, except for the first command of ``make crossings``, whose time was read
+from its process because the make around it was stopped before the trim searches.
 
 .. list-table::
    :header-rows: 1
@@ -516,15 +556,27 @@ included, from ``time``.
    * - run
      - wall time
      - CPU time
-   * - ``make crossings CORNERS_JOBS=4`` (benches 17 min 47 s, then tune)
-     - 54 min 43 s
-     - 208 min 41 s
-   * - the 64 MHz setting (tune at ss_cold and ff_hot, ``build/work-crossings/setting.log``)
-     - 16 min 23 s
-     - 31 min 54 s
-   * - ``make transitions CORNERS_JOBS=2``, after the setting
-     - 18 min 28 s
-     - 34 min 57 s
+   * - the 64 MHz setting (``make build/work-crossings/setting.log CORNERS_JOBS=2``, tune at ss_cold
+       and ff_hot, 77 transients each)
+     - 52 min 8 s
+     - 101 min 35 s
+   * - the same, first attempt, stopped by the tune testbench's 45-minute time-out
+     - 45 min 7 s
+     - 89 min 15 s
+   * - ``make crossings CORNERS_JOBS=3``, first command (clock, startup, restorer_loop and isrc at
+       eight crossings)
+     - 77 min 1 s
+     - 179 min 52 s
+   * - startup at ff_cold_high, rerun alone
+     - FF_COLD_HIGH_WALL
+     - FF_COLD_HIGH_CPU
+   * - ``make crossings``, second command (tune), stopped with no figures
+     - 40 min 15 s
+     - not measured
    * - ``make mismatch CORNERS_JOBS=2``, after the setting
-     - 28 min 23 s
-     - 56 min 22 s
+     - 82 min 31 s
+     - 164 min 22 s
+
+The earlier record, on the extracted core inside the schematic source and restorer, took 54 min
+43 s for the whole of ``make crossings CORNERS_JOBS=4``, 16 min 23 s for the setting, 18 min 28 s
+for ``make transitions CORNERS_JOBS=2`` and 28 min 23 s for ``make mismatch CORNERS_JOBS=2``.

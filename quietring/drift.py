@@ -19,6 +19,7 @@ from quietring.transitions import read_runs, read_setting, run_folder  # noqa: E
 
 TRIM_TEMP = 27.0
 REFERENCE_UA = 10.0
+MIRROR = 20
 BENCH = "drift"
 SCALE = re.compile(r"iref[=_]([0-9.]+)")
 DRAWN = {"jqr_isrc": "extracted by the project", "jqr_core": "extracted by Magic",
@@ -220,7 +221,8 @@ def page(summary, points, scales, label, made_by, command, image, failures):
 
     closing = textwrap.fill(
         f"Near 64 MHz at tt and 27 C the frequency moves {gain:.3f} MHz for every uA of reference current, "
-        f"so a change of 1% in the reference moves the frequency by {share:.2f}%. A real reference's "
+        f"which is {gain / MIRROR:.3f} MHz for every uA of ring current through the source's 1:{MIRROR} "
+        f"mirror, so a change of 1% in the reference moves the frequency by {share:.2f}%. A real reference's "
         f"temperature coefficient adds to the drift above through df/dI: a reference that drifts by "
         f"100 ppm/C adds about {100 * share:.0f} ppm/C.", width=100)
 
