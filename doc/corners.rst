@@ -94,9 +94,15 @@ the first command ran as the first step of ``JQR_JOBS=1 make crossings CORNERS_J
 
 It ran before the configuration had its ``patience``. At ff_cold_high the startup testbench's
 first four transients took 29.5 minutes, and its 30-minute time-out stopped it in the enabled
-reference run, so that corner has no start-up figures from this command.
+reference run, so that corner has no start-up figures from this command. The startup testbench
+at ff_cold_high was then rerun alone, after the configuration had its ``patience``, and its
+figures fill that column:
 
-The first command gave, on the drawn leaves:
+.. code-block:: sh
+
+   JQR_JOBS=1 signoff sim tb/corners/crossings.toml startup --corner ff_cold_high --samples 0 -j 1
+
+The two commands gave, on the drawn leaves:
 
 .. list-table::
    :header-rows: 1
@@ -168,7 +174,7 @@ The first command gave, on the drawn leaves:
      - 0.264
      - 0.186
      - 0.118
-     - not measured
+     - 0.157
      - 0.248
      - 0.127
      - 0.189
@@ -177,7 +183,7 @@ The first command gave, on the drawn leaves:
      - 0.13
      - 0.21
      - 0.43
-     - not measured
+     - 0.24
      - 0.42
      - 0.68
      - 0.23
@@ -186,7 +192,7 @@ The first command gave, on the drawn leaves:
      - 1.09
      - 1.14
      - 0.79
-     - not measured
+     - 0.81
      - 0.89
      - 1.08
      - 0.90
@@ -238,27 +244,28 @@ so the margins that the earlier record printed here are kept on the schematic ("
 source: headroom and noise", section Headroom), and the source's output compliance at its port
 stands for them on the drawn source.
 
-Every row that this command prints was met at every crossing where it ran: swing 100.3% of VDD or
-more (ff_wcs), start-up 0.264 us or less (ss_cold_high), frequency error 2 us after an enable edge
-0.68% or less (ss_bcs, after the 30 ns EN-low pulse), supply power 0.364 mW or less (ff_wcs; the
-power row is stated at typical and only printed here), restorer loop crossover 7.83 MHz or lower
-(ff_hot_low) with 65.4 degrees of phase margin or more (ss_bcs). The source's output noise at
-1 MHz stays at 39.5 pA^2/Hz or less (ff_hot_low), and its output compliance is least at ss_hot_low
-(52 mV) and ff_hot_low (72 mV), as on the schematic.
+Every row that these commands print was met at every crossing: swing 100.3% of VDD or more (ff_wcs),
+start-up 0.264 us or less (ss_cold_high), frequency error 2 us after an enable edge 0.68% or less
+(ss_bcs, after the 30 ns EN-low pulse), supply power 0.364 mW or less (ff_wcs; the power row is
+stated at typical and only printed here), restorer loop crossover 7.83 MHz or lower (ff_hot_low)
+with 65.4 degrees of phase margin or more (ss_bcs). The source's output noise at 1 MHz stays at 39.5
+pA^2/Hz or less (ff_hot_low), and its output compliance is least at ss_hot_low (52 mV) and
+ff_hot_low (72 mV), as on the schematic.
 
 Against the earlier record (extracted core inside the schematic source and restorer, before the
 source's degeneration), the frequency, power and VRING agree within 0.05 MHz, 0.002 mW and 1 mV at
-every crossing, the swing within 0.7% of VDD, and the restorer loop within 0.7 degrees and
-0.08 MHz. The duty is up to 0.4 points nearer 50% (sf), and the start-up differs by 0.011 us at
-most. The error 2 us after an enable edge has grown after the 30 ns EN-low pulse: 0.68% at ss_bcs,
-0.43% at ff_hot_low and 0.26% at fs, against 0.15%, 0.17% and 0.05% before, while ff_wcs went from
-0.52% to 0.42%. The time to settle within 1% is 0.79 to 1.14 us, against 0.63 to 0.89 us. The
-degeneration raises the reference diode's impedance, so the filtered mirror gate recovers more
-slowly after the bypass, as the CI run of revision aa3cbbd also shows on the drawn leaves at ss_cold and ff_hot (0.34% and 0.48%
-after a 30 ns pulse). Every error stays within the 1% of ``enable_error``.
+every crossing, the swing within 0.7% of VDD, and the restorer loop within 0.7 degrees and 0.08 MHz.
+The duty is up to 0.4 points nearer 50% (sf), and the start-up differs by 0.034 us at most
+(ff_cold_high, 0.157 against 0.191 us). The error 2 us after an enable edge has grown after the 30
+ns EN-low pulse: 0.68% at ss_bcs, 0.43% at ff_hot_low and 0.26% at fs, against 0.15%, 0.17% and
+0.05% before, while ff_wcs went from 0.52% to 0.42%. The time to settle within 1% is 0.79 to 1.14
+us, against 0.63 to 0.89 us. The degeneration raises the reference diode's impedance, so the
+filtered mirror gate recovers more slowly after the bypass, as the CI run of revision aa3cbbd also
+shows on the drawn leaves at ss_cold and ff_hot (0.34% and 0.48% after a 30 ns pulse). Every error
+stays within the 1% of ``enable_error``.
 
-The second command, the trim search at every crossing, was not rerun on the drawn leaves. It was
-started at six crossings (without sf and fs, to end within the record's time) and stopped after
+The second command of ``make crossings``, the trim search at every crossing, was not rerun on the
+drawn leaves. It was started at six crossings (without sf and fs, to end within the record's time) and stopped after
 40 minutes, with 54 to 65 of the 78 transients of the first three crossings done, and it left no
 figures. The table below is the earlier record's, on the extracted core inside the schematic
 source and restorer, before the source's degeneration. On the drawn leaves the search was rerun
@@ -568,8 +575,8 @@ from its process because the make around it was stopped before the trim searches
      - 77 min 1 s
      - 179 min 52 s
    * - startup at ff_cold_high, rerun alone
-     - FF_COLD_HIGH_WALL
-     - FF_COLD_HIGH_CPU
+     - 27 min 10 s
+     - 27 min 12 s
    * - ``make crossings``, second command (tune), stopped with no figures
      - 40 min 15 s
      - not measured
