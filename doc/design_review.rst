@@ -6,8 +6,10 @@ cases by hand against the specification and the kit. A second reading of the pla
 specification added two cases (R2.1 and R2.2), and a review of the landed schematic, with short
 decks of the reviewer's own at ss_cold, tt and ff_hot, found four places where a row passed on a figure
 that did not measure what it named (R3.1 to R3.4). A reading of the plan for the drawn source and
-restorer against the landed project found nine more (R4.1 to R4.9). Every finding below was fixed in the plan or the
-circuit, and no limit was eased. The last column names the test or run that covers the finding; a
+restorer against the landed project found nine more (R4.1 to R4.9). Drawing the top and rerunning
+the records on the drawn IP brought up eight more (R4.10 to R4.17), entered with their runs. Every
+finding below was fixed in the plan, the circuit, the layout or the records, except R4.15, which
+stays inside its limit and is recorded, and no limit was eased. The last column names the test or run that covers the finding; a
 finding whose test comes with a later part says so.
 
 Serious findings
@@ -351,3 +353,30 @@ Drawing the source and the restorer
        from the enabled operating point.
      - Duty testbench from an enable edge on the flattened IP at ss_cold, run once while the top's
        testbench was written (not kept in CI).
+   * - R4.15
+     - With the source degenerated and drawn, the frequency error 2 us after an enable edge rose to
+       0.68% at the worst crossing (ss_bcs, after a 30 ns EN-low pulse), from 0.52% (ff_wcs) on the
+       extracted core before the degeneration, and the settling within 1% to 1.14 us.
+     - minor
+     - None needed: the error stays inside the 1% of ``enable_error`` at every crossing. The
+       datasheet's enable sequence gives the drawn figures.
+     - ``make crossings`` on the drawn blocks (``doc/corners.rst``, Crossings).
+   * - R4.16
+     - A clock for a sensor hub is trimmed once, so its drift over temperature at a held setting
+       matters to the integrator and was not recorded. Trimmed at 27 C and held, the drawn IP moves
+       -148, -214 and -131 ppm/C at tt, ss and ff (1.57, 2.25 and 1.41% from -20 to 85 C) with an
+       ideal reference.
+     - minor
+     - The drift record, and df/dI (4.795 MHz per uA of IREF at tt, so 1% of reference current
+       moves the frequency by 0.75%) so that a real reference's temperature coefficient can be
+       added.
+     - ``make drift`` (``doc/drift.rst``, drawn); the datasheet's section on temperature drift.
+   * - R4.17
+     - With the drawn source the records' searches, which run one ngspice at a time, passed
+       signoff's 45-minute time-out on a shared 8-core machine (the 64 MHz setting at ss_cold and
+       ff_hot, and the startup testbench at ff_cold_high past its 30 minutes).
+     - minor
+     - ``patience = 3`` in the records' configurations outside ``signoff/``
+       (``tb/corners/crossings.toml``, ``tb/drift/drift.toml``); the CI configurations are
+       unchanged.
+     - ``make crossings``, ``make mismatch`` and ``make drift`` on the drawn blocks.

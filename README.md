@@ -58,6 +58,7 @@ between them (`layout/vco.py`). Its abstract, `build/layout/jqr_vco.lef`, is wri
 | `make tuning-curves` | frequency against VTUNE at every code at tt, ss_cold and ff_hot (`doc/tuning_curves.png`, `doc/tuning_curves.csv`) |
 | `make startup-waveform` | OUT, VRING and TAP from an enable edge at ss_cold (`doc/startup_ss_cold.rst`) |
 | `make phase-noise` | the model at tt, ss_cold and ff_hot, every term against offset from 10 kHz to 10 MHz (`doc/phase_noise.png`, `doc/phase_noise.csv`) |
+| `make drift` | the trim search at 27 C, 1.2 V and typical passives for tt, ss and ff MOS, then each setting held from -20 to 85 C, and the frequency at the reference +-5% at tt (`doc/drift.rst`, `doc/drift.png`) |
 | `make model-codes` | the model against a transient at codes 0 and 7 and 0.6 V at tt (`doc/model_codes.rst`) |
 | `make attempts` | reruns the recorded sizing attempts at the coarse span from `tb/attempts/` on the schematic core at ff_hot and ss_cold (`doc/attempts/`) |
 | `make sizing CORNER=tt` | reruns the gm/ID, delay and check decks of `tb/sizing/` at a corner (tt, ss_cold, ff_hot, ss_hot, ff_low_hot) |
@@ -183,22 +184,32 @@ dashed line): at ss_cold the windows open at 0.36 to 0.39 V, and at ff_hot they 
 ![Phase-noise estimate against offset](doc/phase_noise.png)
 
 The model's estimate against offset at the three corners, with its terms at tt (`make
-phase-noise`, model on the extracted core inside the schematic source and restorer, before the
-source's degeneration). The source's thermal term is the largest term over most of the plot. It
-falls about 38 dB a decade from 10 to 100 kHz, where the reference branch's noise reaches the
-mirror through the gate filter, and about 20 dB a decade above 1 MHz, where the mirror's own noise
-is left and the term runs beside the stages' white noise (-117.8 and -118.4 dBc/Hz at 1 MHz at tt
-in that run). With the degeneration the source's term at 1 MHz is -120.2 dBc/Hz at tt (CI,
-model), so the stages' white noise is now the larger at 1 MHz. The tuning curves of
+phase-noise`, model on the drawn blocks, assembled by `quietring/assemble.py`). The source's
+thermal term falls about 38 dB a decade from 10 to 100 kHz, where the reference branch's noise
+reaches the mirror through the gate filter, and about 20 dB a decade above 1 MHz, where the
+mirror's own noise is left. At 1 MHz the stages' term (-117.54 dBc/Hz at tt) is about 3 dB above
+the source's (-120.17 dBc/Hz), and the estimate is -115.64, -116.03 and -115.17 dBc/Hz at tt,
+ss_cold and ff_hot, the figures of the CI's model runs. The tuning curves of
 every code at the three corners are in `doc/tuning_curves.png` (`make tuning-curves`, extracted
-core inside the schematic source and restorer).
+core inside the schematic source and restorer, not rerun on the drawn blocks).
 
 The crossings of the ranges, the transitions while running and the mismatch census are recorded
-in `doc/corners.rst` (`make crossings`, `make transitions`, `make mismatch`). They were made with
-the extracted core inside the schematic source and restorer, before the source's degeneration,
-and have not been rerun on the drawn blocks: every row was met at all eight crossings, no
-transition gave a runt or a missing cycle, and the start-up stayed under 0.25 us and the duty no
-further from 50% than 51.76% over 20 mismatch samples at ss_cold and ff_hot.
+in `doc/corners.rst` (`make crossings`, `make transitions`, `make mismatch`). On the drawn blocks
+the clock, startup, restorer_loop and isrc testbenches met every row at all eight crossings (the
+worst error 2 us after an enable edge 0.68% at ss_bcs, the least restorer phase margin 65.4
+degrees at ss_bcs), and over 20 mismatch samples at ss_cold and ff_hot the start-up stayed under
+0.26 us and the duty no further from 50% than 51.74%. The trim search at the crossings and the
+transitions were made with the extracted core inside the schematic source and restorer, before
+the source's degeneration, and have not been rerun on the drawn blocks; that run met every row,
+and no transition gave a runt or a missing cycle.
+
+![Frequency drift at the 27 C setting](doc/drift.png)
+
+The trim holds over temperature as the drawn blocks give it (`make drift`, `doc/drift.rst`): with
+each MOS corner trimmed to 64 MHz at 27 C and 1.2 V and the setting held, the frequency moves
+-148, -214 and -131 ppm/C at tt, ss and ff from -20 to 85 C, 1.57, 2.25 and 1.41% over the range,
+with the fixture's ideal reference. A real reference's temperature coefficient adds through
+df/dI: 1% of IREF moves the frequency by 0.75% at tt.
 
 ## Release
 
@@ -228,9 +239,8 @@ through 600 kOhm and 34 pF, a time constant of about 20 us. The startup testbenc
 left of it 2 us after each enable edge against a separate enabled run at the same corner: at most
 0.25% after a long disable or the supply ramp, 0.20% after a 300 ns disable pulse and 0.48% after a
 30 ns one (ff_hot), over tt, ss_cold and ff_hot (CI, drawn), against the 1% of the `enable_error`
-row. Before the source's degeneration the
-worst crossing, ff_wcs, gave 0.52% (`make crossings`, `doc/corners.rst`, extracted core inside the
-schematic source).
+row. The worst crossing, ss_bcs, gave 0.68% after a 30 ns pulse (`make crossings`,
+`doc/corners.rst`, drawn).
 
 From the disable edge to the start (`make transitions` at ss_cold and ff_hot, extracted core inside
 the schematic source and restorer, before the source's degeneration): a
@@ -431,8 +441,9 @@ and with every instance of the block, and stops with a message and a non-zero ex
 missing, extra or duplicate ports, a block defined twice, a block with no view, a missing file or
 an instance with the wrong node count. It never falls back to another view. The records of `make
 tuning-curves`, `make startup-waveform`, `make phase-noise` and `make model-codes` run on its
-output, so their extracted figures come through it (with the core extracted and the source and
-the restorer as schematics, as those records were made); `tests/test_assemble.py` runs it on the
+output, with every block in the view the sign-off simulates (`--view jqr_core=extracted --view
+jqr_restorer=extracted --view jqr_isrc=merged`, the last the source's extraction with its fingers
+merged, from `build/merged/`); `tests/test_assemble.py` runs it on the
 made-up netlists in `tests/cases/assemble/`. signoff's own runs take their netlists from signoff.
 
 ## Documents
