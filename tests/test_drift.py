@@ -1,3 +1,4 @@
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -86,9 +87,7 @@ def test_garbled_frequency_fails(tmp_path):
 def test_missing_trim_temperature_fails(tmp_path, capsys):
     arguments = records(tmp_path)
     for run in (tmp_path / "ff" / "spec" / "drift").glob("ff_27_*"):
-        for item in run.iterdir():
-            item.unlink()
-        run.rmdir()
+        shutil.rmtree(run)
     assert drift.main(arguments) != 0
     assert "ff: no frequency at 27 C" in capsys.readouterr().err
 
@@ -101,10 +100,7 @@ def test_missing_log_fails(tmp_path):
 
 def test_one_reference_scale_fails(tmp_path, capsys):
     arguments = records(tmp_path)
-    run = next((tmp_path / "reference" / "spec" / "drift").glob("*iref_1.05"))
-    (run / "post.log").unlink()
-    (run / "cells.spice").unlink()
-    run.rmdir()
+    shutil.rmtree(next((tmp_path / "reference" / "spec" / "drift").glob("*iref_1.05")))
     assert drift.main(arguments) != 0
     assert "at least two are needed" in capsys.readouterr().err
 

@@ -1,34 +1,16 @@
 import numpy as np
 import pytest
 
+from clock_records import PERIOD, SUPPLY, printed_figures, trapezoid, write_wrdata
 from quietring import post
-
-SUPPLY = 1.2
-PERIOD = 1 / 64e6
-EDGE = 100e-12
-
-
-def trapezoid(high_share, cycles=20, step=10e-12):
-    # each period rises through half supply at EDGE / 2 and falls through it a high share later
-    time = np.arange(0, cycles * PERIOD, step)
-    fall = EDGE / 2 + high_share * PERIOD
-    corners = [0, EDGE, fall - EDGE / 2, fall + EDGE / 2, PERIOD]
-    value = np.interp(time % PERIOD, corners, [0, SUPPLY, SUPPLY, 0, 0])
-    return time, value
 
 
 def write_record(folder, time, value):
-    with open(folder / "restorer_duty.txt", "w") as handle:
-        handle.write(" time            v(out)\n")
-        for instant, level in zip(time, value):
-            handle.write(f" {instant:.10e}  {level:.10e}\n")
+    write_wrdata(folder / "restorer_duty.txt", {"time": time, "v(out)": value})
 
 
 def figures(folder, stop, capsys):
-    status = post.main(["restorer", "--stop", str(stop), "--folder", str(folder), "--supply", str(SUPPLY)])
-    printed = capsys.readouterr().out
-    values = dict(line.split(" = ") for line in printed.splitlines())
-    return status, {name: float(value) for name, value in values.items()}
+    return printed_figures("restorer", folder, stop, capsys)
 
 
 @pytest.mark.parametrize("high_share", [0.45, 0.5, 0.53])

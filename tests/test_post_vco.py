@@ -1,36 +1,24 @@
 import numpy as np
 import pytest
 
+from clock_records import PERIOD, SUPPLY, printed_figures, trapezoid, write_wrdata
 from quietring import post
 
-SUPPLY = 1.2
-PERIOD = 1 / 64e6
-EDGE = 100e-12
 CURRENT = 250e-6
 
 
 def write_record(folder, time, out, current):
-    with open(folder / "vco_duty.txt", "w") as handle:
-        handle.write(" time            v(out)          i(vdd)\n")
-        for instant, level, drawn in zip(time, out, current):
-            handle.write(f" {instant:.10e}  {level:.10e}  {drawn:.10e}\n")
+    write_wrdata(folder / "vco_duty.txt", {"time": time, "v(out)": out, "i(vdd)": current})
 
 
-def clock_record(high_share, cycles=20, step=10e-12):
-    # each period rises through half supply at EDGE / 2 and falls through it a high share later
-    time = np.arange(0, cycles * PERIOD, step)
-    fall = EDGE / 2 + high_share * PERIOD
-    corners = [0, EDGE, fall - EDGE / 2, fall + EDGE / 2, PERIOD]
-    out = np.interp(time % PERIOD, corners, [0, SUPPLY, SUPPLY, 0, 0])
+def clock_record(high_share):
+    time, out = trapezoid(high_share)
     # the supply source's current flows into its positive node, so a drawn current reads negative
     return time, out, np.full_like(time, -CURRENT)
 
 
 def figures(folder, stop, capsys):
-    status = post.main(["vco", "--stop", str(stop), "--folder", str(folder), "--supply", str(SUPPLY)])
-    printed = capsys.readouterr().out
-    values = dict(line.split(" = ") for line in printed.splitlines())
-    return status, {name: float(value) for name, value in values.items()}
+    return printed_figures("vco", folder, stop, capsys)
 
 
 @pytest.mark.parametrize("high_share", [0.46, 0.5, 0.54])
@@ -48,10 +36,7 @@ def test_known_duty_and_power(tmp_path, capsys, high_share):
 
 def test_missing_supply_current_is_an_error(tmp_path, capsys):
     time, out, _ = clock_record(0.5)
-    with open(tmp_path / "vco_duty.txt", "w") as handle:
-        handle.write(" time            v(out)\n")
-        for instant, level in zip(time, out):
-            handle.write(f" {instant:.10e}  {level:.10e}\n")
+    write_wrdata(tmp_path / "vco_duty.txt", {"time": time, "v(out)": out})
     status = post.main(["vco", "--stop", str(time[-1]), "--folder", str(tmp_path), "--supply", str(SUPPLY)])
     assert status == 2
     assert "no i(vdd) column" in capsys.readouterr().err

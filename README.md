@@ -310,8 +310,8 @@ nodes, besides the restorer's 37.5 fF coupling MIM. The top's wires add 81 fF of
 leaves' 1653 fF in all.
 
 The abstract (`make lef`, `layout/lef.tcl`) is written by Magic with `port makeall`, each port's
-direction and use, and `lef write -hide`. Each signal pin reaches the macro's edge, and no
-obstruction covers a pin on its layer.
+direction and use, and `lef write -hide`. As read from the LEF that it writes, each signal pin
+reaches the macro's edge, and no obstruction covers a pin on its layer.
 
 | pin | direction | use | side | layer | position along the edge (um) |
 |---|---|---|---|---|---|
@@ -383,6 +383,7 @@ vdiode and vgate).
 | isrc (`signoff/isrc.toml`) | deck `tb/isrc.sp` | the source alone with VRING held at 0.55 V, EN high and the fixture's reference: output current noise at 1 MHz in pA^2/Hz, and the output compliance, how far above 0.65 V VRING can rise before the current falls by 0.1% |
 | restorer_duty (`signoff/restorer.toml`) | deck `tb/restorer_duty.sp`, post `quietring.post` | the restorer alone, IN driven through 2 kOhm by a 64 MHz trapezoid from 0 to 0.48 V with 1.6 ns edges, OUT loaded as in the fixture: OUT duty over the last eight cycles of 2 us |
 | vco_duty (`signoff/vco.toml`) | deck `tb/vco_duty.sp`, post `quietring.post vco` | the whole IP flattened from the top's layout, with the fixture's reference, drivers and OUT load, at code 4 and 0.6 V: OUT duty over the last eight cycles of 600 ns, with the frequency, swing and power beside it, from OUT and the supply current alone |
+| drift (`tb/drift/drift.toml`, `make drift`) | deck `tb/corners/duty.sp`, post `quietring.post` | the clock testbench's figures at a held code and VTUNE, with the fixture's reference scaled by the parameter iref; the same deck is the duty bench of `make mismatch` |
 | margins (`tb/corners/crossings.toml`, `make margins`) | deck `tb/corners/margins.sp` | the source devices' VSD, VDSAT and margins in the whole oscillator, on the schematic only |
 
 Run counts of one `signoff run signoff/jinquietring.toml`, and the wall time of one run in the CI
