@@ -136,7 +136,7 @@ with their records in `doc/attempts/`, which `signoff/core.toml` names as the ro
 noise is an estimate (`doc/model.rst`). The full table with minimum, typical and maximum, each
 with its view and run, is in the datasheet, `doc/datasheet.rst`.
 
-The same runs print, beside the rows:
+The same runs of `signoff/jinquietring.toml` print, beside the rows (view: drawn):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
