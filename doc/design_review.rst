@@ -7,8 +7,9 @@ specification added two cases (R2.1 and R2.2), and a review of the landed schema
 decks of the reviewer's own at ss_cold, tt and ff_hot, found four places where a row passed on a figure
 that did not measure what it named (R3.1 to R3.4). A reading of the plan for the drawn source and
 restorer against the landed project found nine more (R4.1 to R4.9). Drawing the top and rerunning
-the records on the drawn IP brought up eight more (R4.10 to R4.17), entered with their runs. Every
-finding below was fixed in the plan, the circuit, the layout or the records, except R4.15, which
+the records on the drawn IP brought up eight more (R4.10 to R4.17), entered with their runs, and a
+reading of the datasheet one more (R4.18). Every finding below was fixed in the plan, the circuit,
+the layout, the records or the datasheet, except R4.15, which
 stays inside its limit and is recorded, and no limit was eased. The last column names the test or run that covers the finding; a
 finding whose test comes with a later part says so.
 
@@ -380,3 +381,9 @@ Drawing the source and the restorer
        (``tb/corners/crossings.toml``, ``tb/drift/drift.toml``); the CI configurations are
        unchanged.
      - ``make crossings``, ``make mismatch`` and ``make drift`` on the drawn blocks.
+   * - R4.18
+     - After a short EN-low pulse OUT rose up to 8.8 ns after EN, past the stated 8 ns; the IREF
+       note omitted the sink's needs.
+     - minor
+     - Datasheet: enable sequence, IREF note.
+     - Flattened IP, ss_cold, disable edge swept; run once.

@@ -252,11 +252,13 @@ From the disable edge to the start (`make transitions` at ss_cold and ff_hot, ex
 the schematic source and restorer, before the source's degeneration): a
 high OUT pulse in flight at the disable edge is cut short 0.3 to 0.7 ns after it, so with an
 asynchronous EN the last pulse before disable can be a runt of any width. OUT then stays low,
-with no edge, while EN is low. When EN rises, OUT goes high within 8 ns and stays high for 48 to
-94 ns, until the first ring edge reaches the restorer; from then on it runs at full swing, and
-the start, the first of eight full-swing cycles at the steady period, falls 83 to 117 ns after the
-enable edge, with one or two rising edges before it. The first cycles run up to about 9% slow
-while the mirror gate recovers, and the frequency is within 1% 0.58 to 0.92 us after EN rises.
+with no edge, while EN is low. When EN rose, OUT went high 0.25 to 7.8 ns later in those runs and
+stayed high for 48 to 94 ns, until the first ring edge reached the restorer; from then on it ran at
+full swing, and the start, the first of eight full-swing cycles at the steady period, fell 83 to
+117 ns after the enable edge, with one or two rising edges before it. The first cycles ran up to
+about 9% slow while the mirror gate recovered, and the frequency was within 1% 0.58 to 0.92 us
+after EN rose. After a short EN-low pulse the first OUT edge can come later than in those runs;
+the datasheet's enable sequence says how.
 
 ## Blocks
 
