@@ -73,16 +73,11 @@ and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs what it can and cal
 `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failure stands in `signoff/pending`, which `make test` prints before the runs.
 
-The whole `.ci/run` of revision a2458fb on a clean clone with an empty HOME ended green and took
-56 min 38 s on this machine's 8 cores (349 min 48 s of CPU, user plus system, from `time`), over
-the 30-minute aim. Its first 34 minutes ran beside another job of eight ngspice runs in a separate
-session, which the scheduler gave an equal share of the cores although it was niced, and which was
-stopped at that point; the configurations that ran alone afterwards took 96 s (restorer duty) and
-195 s (the top's duty) for their spec checks. A CI time of this revision without other load has not
-been measured. The CI run of revision aa3cbbd, without the top's configuration, took 17 min 38 s
-(113 min 30 s of CPU). The run ended SIGNOFF PASS for `signoff/jinquietring.toml`,
-`signoff/isrc.toml`, `signoff/restorer.toml` and `signoff/vco.toml` and SIGNOFF OPEN for
-`signoff/core.toml` on the coarse span alone.
+The whole `.ci/run` of revision 8058e67 on a clean clone with an empty HOME, with nothing else
+running, ended green and took 33 min 8 s on this machine's 8 cores (214 min 51 s of CPU, user plus
+system, from `time`), over the 30-minute aim. The run ended SIGNOFF PASS for
+`signoff/jinquietring.toml`, `signoff/isrc.toml`, `signoff/restorer.toml` and `signoff/vco.toml`
+and SIGNOFF OPEN for `signoff/core.toml` on the coarse span alone.
 
 ## Results
 
