@@ -75,7 +75,8 @@ merged:
 	signoff extract signoff/isrc.toml jqr_isrc
 	$(PYTHON) -m quietring.merge build/extracted/jqr_isrc.spice build/merged/jqr_isrc.spice
 
-# latch-up tie distance and the wide-metal spacing rules on every drawn block and the top, after make layout
+# latch-up tie distance, the wide-metal spacing rules and cuts inside their layers on every drawn block and
+# the top, after make layout
 .PHONY: rules
 rules:
 	$(PYTHON) layout/rules.py build/layout/jqr_core.gds jqr_core --absent TopMetal2

@@ -7,10 +7,11 @@ specification added two cases (R2.1 and R2.2), and a review of the landed schema
 decks of the reviewer's own at ss_cold, tt and ff_hot, found four places where a row passed on a figure
 that did not measure what it named (R3.1 to R3.4). A reading of the plan for the drawn source and
 restorer against the landed project found nine more (R4.1 to R4.9). Drawing the top and rerunning
-the records on the drawn IP brought up eight more (R4.10 to R4.17), entered with their runs, and a
-reading of the datasheet one more (R4.18). Every finding below was fixed in the plan, the circuit,
-the layout, the records or the datasheet, except R4.15, which
-stays inside its limit and is recorded, and no limit was eased. The last column names the test or run that covers the finding; a
+the records on the drawn IP brought up eight more (R4.10 to R4.17), entered with their runs. A
+reading of the datasheet found one more (R4.18), and a run of the kit's rules on the drawn layout
+outside signoff one more (R4.19). Every finding below was fixed in the plan, the circuit, the
+layout, the records or the datasheet, except R4.15, which stays inside its limit and is recorded,
+and no limit was eased. The last column names the test or run that covers the finding; a
 finding whose test comes with a later part says so.
 
 Serious findings
@@ -387,3 +388,9 @@ Drawing the source and the restorer
      - minor
      - Datasheet: enable sequence, IREF note.
      - Flattened IP, ss_cold, disable edge swept; run once.
+   * - R4.19
+     - The source's vgate TopVia1 stood half off its TopMetal1 bar (TV1.d), in ``jqr_isrc`` and the
+       top, and the kit's deck passed it.
+     - minor
+     - The via on the bar's centre line; a cut rule in ``layout/rules.py``.
+     - ``make rules`` on every block; ``tests/test_rules.py``.

@@ -161,6 +161,14 @@ Switch riser too close to a code riser
    After that move a switch's Metal2 source riser came within 0.08 um of the neighbouring code riser's
    via stack (M2.b). The source riser now sits 0.3 um further right.
 
+Source's vgate drop off its TopMetal1 bar
+   The TopVia1 that takes the filter's vgate down between the two lower MIMs sat 1 um above the
+   centre line of the 2 um TopMetal1 bar that joins their top plates, so half of it stood outside
+   the bar (TV1.d, at (78, 39.605) in ``jqr_isrc`` and (127.5, 45.405) in ``jqr_vco``). Signoff's drc
+   of ``signoff/isrc.toml`` passed it, because the kit's deck measures the enclosure only of a via
+   inside TopMetal1. The via now sits on the bar's centre line, 0.79 um inside either edge, and
+   ``make rules`` fails any contact or via that is not wholly inside the layers below and above it.
+
 Top
 ---
 

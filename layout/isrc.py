@@ -41,7 +41,8 @@ CAP_Y = 1.0
 DELAY_CAP_X = 166.0
 DELAY_CAP_Y = 1.0
 SHEET_TOP = CAP_Y + CAP_PITCH + FILTER_CAP["l"] + 0.6
-DROP = (CAP_X + FILTER_CAP["w"] + (CAP_PITCH - FILTER_CAP["w"]) / 2, CAP_Y + FILTER_CAP["l"] / 2 + 1.0)
+# the vgate drop between the two lower MIMs, on the centre line of the TopMetal1 bar that joins them
+DROP = (CAP_X + FILTER_CAP["w"] + (CAP_PITCH - FILTER_CAP["w"]) / 2, CAP_Y + FILTER_CAP["l"] / 2)
 DELAY_DROP_X = 160.0
 
 # logic band: VSS rail, nMOS row, signal tracks, pMOS row, VDD rail
@@ -195,7 +196,8 @@ def draw_caps(d):
     for polygon in gdstk.boolean(sheet, hole, "not", layer=67, datatype=0):
         d.cell.add(polygon)
 
-    # vgate drop: TopVia1 on the bar, a Metal5 island, then down to Metal4
+    # vgate drop: TopVia1 on the 2 um bar (0.79 um of TopMetal1 each side, TV1.d asks 0.42), a Metal5
+    # island, then down to Metal4
     d.box("metal5", DROP[0] - 0.5, DROP[1] - 0.5, DROP[0] + 0.5, DROP[1] + 0.5)
     d.cut("topvia1", *DROP)
     d.via("vgate", *DROP, "metal4", "metal5")

@@ -5,9 +5,10 @@ from collections import defaultdict
 import gdstk
 import numpy
 
-LAYERS = {"Activ": (1, 0), "pSD": (14, 0), "NWell": (31, 0),
-          "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
-          "TopMetal2": (134, 0)}
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "pSD": (14, 0), "NWell": (31, 0), "Cont": (6, 0),
+          "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+          "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
+          "TopMetal1": (126, 0), "TopMetal2": (134, 0)}
 
 # LU.b: every part of N+ active outside a well within this distance of a substrate tie (um)
 TIE_DISTANCE = 20.0
@@ -17,6 +18,16 @@ WIDE_RULES = ([("M1.e", "Metal1", 0.22, 0.3, 1.0)]
               + [(f"M{n}.e", f"Metal{n}", 0.24, 0.39, 1.0) for n in range(2, 6)]
               + [(f"M{n}.f", f"Metal{n}", 0.6, 10.0, 10.0) for n in range(1, 6)]
               + [("TM2.bR", "TopMetal2", 5.0, 5.0, 50.0)])
+
+# rule, cut, and the layers of which one must hold the whole cut. Where the kit's deck measures
+# these enclosures it does so only for a cut inside the layer, so a cut that stands partly or wholly
+# outside passes there.
+CUT_RULES = [("Cnt.c/Cnt.d", "Cont", ["Activ", "GatPoly"]), ("M1.c", "Cont", ["Metal1"]),
+             ("V1.c", "Via1", ["Metal1"]), ("M2.c", "Via1", ["Metal2"]),
+             ("V2.c", "Via2", ["Metal2"]), ("M3.c", "Via2", ["Metal3"]),
+             ("V3.c", "Via3", ["Metal3"]), ("M4.c", "Via3", ["Metal4"]),
+             ("V4.c", "Via4", ["Metal4"]), ("M5.c", "Via4", ["Metal5"]),
+             ("TV1.c", "TopVia1", ["Metal5"]), ("TV1.d", "TopVia1", ["TopMetal1"])]
 
 # Booleans snap to 1 nm, so every comparison allows 1 nm and round offsets carry enough points
 # per circle that their chords stay within it.
@@ -31,6 +42,8 @@ NOT_JUDGED = [
     "the TopMetal2 inductor exclusion of TM2.bR",
     "shapes on datatypes other than 0, such as pins",
     "the plain minimum space and width rules (the kit's deck judges them)",
+    "the size of the enclosure around a cut that lies inside its layer",
+    "endcap enclosures of contacts and vias (such as M2.c1)",
 ]
 
 
@@ -211,8 +224,22 @@ def wide_space(layers, rule, layer, space, width, run):
     return len(found)
 
 
+def cut_inside(layers, rule, cut, holders):
+    name = rule.lower().replace(".", "_").replace("/", "_")
+    print(f"rule {rule}: every {cut} lies wholly inside {' or '.join(holders)}")
+    holder = gdstk.boolean([p for layer in holders for p in layers[layer]], [], "or", precision=GRID)
+    outside = [p for p in gdstk.boolean(layers[cut], holder, "not", precision=GRID) if p.area() > GRID ** 2]
+    for piece in outside:
+        print(f"violation {rule}: {cut} outside {' or '.join(holders)}, {box_text([piece])}, "
+              f"{piece.area():.4f} um2")
+    print(f"{name}_cuts = {len(layers[cut])}")
+    print(f"{name}_outside = {len(outside)}")
+    return len(outside)
+
+
 def main():
-    parser = argparse.ArgumentParser(description="LU.b and the wide-metal spacing rules, measured on a GDS cell")
+    parser = argparse.ArgumentParser(description="LU.b, the wide-metal spacing rules and cuts inside their "
+                                                 "layers, measured on a GDS cell")
     parser.add_argument("gds")
     parser.add_argument("cell", help="top cell, judged flattened")
     parser.add_argument("--absent", nargs="*", default=[], choices=sorted(LAYERS),
@@ -235,6 +262,12 @@ def main():
             print(f"rule {rule[0]}: no {rule[1]} drawn, nothing to judge")
         else:
             violations += wide_space(layers, *rule)
+
+    for rule in CUT_RULES:
+        if rule[1] in options.absent:
+            print(f"rule {rule[0]}: no {rule[1]} drawn, nothing to judge")
+        else:
+            violations += cut_inside(layers, *rule)
 
     for text in NOT_JUDGED:
         print(f"not judged: {text}")

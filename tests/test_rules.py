@@ -7,9 +7,10 @@ import gdstk
 import pytest
 
 RULES = Path(__file__).resolve().parents[1] / "layout" / "rules.py"
-LAYERS = {"Activ": (1, 0), "pSD": (14, 0), "NWell": (31, 0),
-          "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
-          "TopMetal2": (134, 0)}
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "pSD": (14, 0), "NWell": (31, 0), "Cont": (6, 0),
+          "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+          "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
+          "TopMetal1": (126, 0), "TopMetal2": (134, 0)}
 
 
 def draw(path, boxes, cell="top"):
@@ -246,10 +247,62 @@ def test_empty_top_cell_fails(tmp_path):
 def test_missing_layer_fails(tmp_path):
     result, _ = check(tmp_path, strip(5) + tie(6, 0), absent=["Metal1"])
     assert result.returncode == 2
-    assert "NWell (31/0) has no shapes" in result.stderr
+    assert "GatPoly (5/0) has no shapes" in result.stderr
 
 
 def test_absent_layer_that_is_drawn_fails(tmp_path):
     result, _ = check(tmp_path, strip(5) + tie(6, 0), absent=list(LAYERS))
     assert result.returncode == 2
     assert "declared absent" in result.stderr
+
+
+# cuts inside their layers
+
+def top_via(y):
+    # a TopVia1 at (0, y) under a 2 um TopMetal1 bar along x, on a Metal5 island
+    return [("Metal5", (-0.5, y - 0.5), (0.5, y + 0.5)), ("TopVia1", (-0.21, y - 0.21), (0.21, y + 0.21)),
+            ("TopMetal1", (-5, -1), (5, 1))]
+
+
+def test_top_via_on_the_bar_passes(tmp_path):
+    result, figures = check(tmp_path, top_via(0.0))
+    assert result.returncode == 0, result.stdout
+    assert figures["tv1_d_cuts"] == 1
+    assert figures["tv1_d_outside"] == 0
+    assert figures["tv1_c_outside"] == 0
+
+
+def test_top_via_off_the_edge_of_the_bar_fails(tmp_path):
+    # the via centred on the bar's edge, which the kit's deck passes
+    result, figures = check(tmp_path, top_via(1.0))
+    assert result.returncode == 1
+    assert figures["tv1_d_outside"] == 1
+    assert figures["tv1_c_outside"] == 0
+    place = re.search(r"violation TV1\.d: TopVia1 outside TopMetal1, \((\S+), (\S+)\) to \((\S+), (\S+)\)",
+                      result.stdout)
+    assert [float(value) for value in place.groups()] == pytest.approx([-0.21, 1.0, 0.21, 1.21], abs=0.002)
+
+
+def test_via_without_metal_above_fails(tmp_path):
+    boxes = [("Metal1", (0, 0), (1, 1)), ("Via1", (0.4, 0.4), (0.59, 0.59)), ("Metal2", (5, 5), (6, 6))]
+    result, figures = check(tmp_path, boxes)
+    assert result.returncode == 1
+    assert figures["m2_c_outside"] == 1
+    assert figures["v1_c_outside"] == 0
+
+
+def test_contact_on_poly_or_active_passes(tmp_path):
+    boxes = [("GatPoly", (0, 0), (0.5, 0.5)), ("Cont", (0.2, 0.2), (0.36, 0.36)),
+             ("Activ", (2, 0), (2.5, 0.5)), ("Cont", (2.2, 0.2), (2.36, 0.36)),
+             ("pSD", (1.8, -0.2), (2.7, 0.7)), ("Metal1", (0, 0), (2.5, 0.5))]
+    result, figures = check(tmp_path, boxes)
+    assert figures["cnt_c_cnt_d_cuts"] == 2
+    assert figures["cnt_c_cnt_d_outside"] == 0
+    assert figures["m1_c_outside"] == 0
+
+
+def test_cut_layer_declared_absent_is_not_judged(tmp_path):
+    result, figures = check(tmp_path, strip(10) + tie(12, 0))
+    assert result.returncode == 0, result.stdout
+    assert "rule TV1.d: no TopVia1 drawn, nothing to judge" in result.stdout
+    assert "tv1_d_outside" not in figures

@@ -43,13 +43,13 @@ between them (`layout/vco.py`). Its abstract, `build/layout/jqr_vco.lef`, is wri
 | command | what it does |
 |---|---|
 | `make run` | sets up what a fresh clone needs (the Python packages, the generated bank netlist, the layouts, the source's merged extraction and the top's abstract), then simulates the whole oscillator with every block drawn at typical: the clock testbench, then the five enable edges of the startup testbench, with a line before each testbench and signoff's line of figures after it |
-| `make test` | the README's test command: the same set-up, the latch-up and wide-metal rules on every drawn block, pytest, `signoff/pending`, then `signoff run` on every configuration in `signoff/` |
+| `make test` | the README's test command: the same set-up, the latch-up, wide-metal and cut rules on every drawn block, pytest, `signoff/pending`, then `signoff run` on every configuration in `signoff/` |
 | `make trim` | the trim search at typical (the tune testbench, about ten minutes) |
 | `make layout` | the kit's PCells through KLayout's Python (`$PYTHON_EXE`), then the drawings of the core, the restorer and the source, and the top that places them, into `build/layout/` |
 | `make lef` | the top's abstract, `build/layout/jqr_vco.lef`, written by Magic from its GDS (`layout/lef.tcl`) |
 | `make pictures` | the layout pictures in `doc/` from `build/layout/` (`layout/picture.py`) |
 | `make merged` | `signoff extract` of the drawn source, then its fingers merged back into one device each (`quietring/merge.py`), into `build/merged/jqr_isrc.spice` |
-| `make rules` | `layout/rules.py` on every drawn block and the top: every part of an N+ area outside a well within 20 um of a substrate tie, and the spacing beside wide lines |
+| `make rules` | `layout/rules.py` on every drawn block and the top: every part of an N+ area outside a well within 20 um of a substrate tie, the spacing beside wide lines, and every contact and via wholly inside the layers below and above it |
 | `make margins` | the source devices' VSD, VDSAT and margins in the whole oscillator at the three corners and the eight crossings, on the schematic (`doc/source.rst`) |
 | `make source-noise` | the source's output noise at 1 MHz split by device, on the schematic at tt, ss_cold and ff_hot (`doc/source.rst`) |
 | `make crossings` | clock, startup, restorer_loop, isrc and tune at the eight crossings of the ranges (`doc/corners.rst`) |
@@ -285,9 +285,11 @@ of signoff's lvs and pex checks in the CI run. `layout/pcells.py` writes each sc
 time, and each gdstk script places them and draws the wiring, wells, taps and port labels into
 `build/layout/`. Each block has a configuration of kind analog of its own, which runs the kit's
 KLayout DRC and netgen LVS on it, extracts it with wiring capacitance (`parasitics = "c"`), holds
-one row on the block alone and catches one layout slip by lvs. `make rules` measures two rules
+one row on the block alone and catches one layout slip by lvs. `make rules` measures three rules
 with a script of the project's own on every block: every part of an N+ area outside a well lies
-within 20 um of a substrate tie, and the spacing beside wide lines.
+within 20 um of a substrate tie, the spacing beside wide lines, and every contact and via lies wholly
+inside the layers below and above it. The kit's deck measures a cut's enclosure only where the cut
+lies inside the layer, so it passes a TopVia1 that stands half off its TopMetal1.
 
 The top, `layout/vco.py`, reads the three blocks' GDS files, renames each block's kit cells after
 the block (the three files reuse names such as vss_tie for cells that differ), places them and
