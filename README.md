@@ -288,8 +288,8 @@ KLayout DRC and netgen LVS on it, extracts it with wiring capacitance (`parasiti
 one row on the block alone and catches one layout slip by lvs. `make rules` measures three rules
 with a script of the project's own on every block: every part of an N+ area outside a well lies
 within 20 um of a substrate tie, the spacing beside wide lines, and every contact and via lies wholly
-inside the layers below and above it. The kit's deck measures a cut's enclosure only where the cut
-lies inside the layer, so it passes a TopVia1 that stands half off its TopMetal1.
+inside the layers below and above it. Where the kit's deck measures a cut's enclosure, it does so
+only for a cut inside the layer, so it passes a TopVia1 that stands half off its TopMetal1.
 
 The top, `layout/vco.py`, reads the three blocks' GDS files, renames each block's kit cells after
 the block (the three files reuse names such as vss_tie for cells that differ), places them and
