@@ -88,6 +88,12 @@ def area(polygons):
     return sum(p.area() for p in polygons)
 
 
+def report(rule, what, pieces, digits=3):
+    for piece in pieces:
+        print(f"violation {rule}: {what}, {box_text([piece])}, {piece.area():.{digits}f} um2")
+    return len(pieces)
+
+
 def beyond(nplus, ties, distance):
     grown = gdstk.offset(ties, distance, join="round", tolerance=ARC_POINTS, precision=GRID, use_union=True)
     return [p for p in gdstk.boolean(nplus, grown, "not", precision=GRID) if p.area() > GRID ** 2]
@@ -126,9 +132,7 @@ def tie_distance(layers):
     print(f"lu_worst_um = {high:.3f}")
 
     uncovered = beyond(nplus, ties, TIE_DISTANCE + GRID)
-    for piece in uncovered:
-        print(f"violation LU.b: N+ farther than {TIE_DISTANCE:g} um from a tie, "
-              f"{box_text([piece])}, {piece.area():.3f} um2")
+    report("LU.b", f"N+ farther than {TIE_DISTANCE:g} um from a tie", uncovered)
     print(f"lu_uncovered_um2 = {area(uncovered):.3f}")
     print(f"lu_violations = {len(uncovered)}")
     return len(uncovered)
@@ -229,9 +233,7 @@ def cut_inside(layers, rule, cut, holders):
     print(f"rule {rule}: every {cut} lies wholly inside {' or '.join(holders)}")
     holder = gdstk.boolean([p for layer in holders for p in layers[layer]], [], "or", precision=GRID)
     outside = [p for p in gdstk.boolean(layers[cut], holder, "not", precision=GRID) if p.area() > GRID ** 2]
-    for piece in outside:
-        print(f"violation {rule}: {cut} outside {' or '.join(holders)}, {box_text([piece])}, "
-              f"{piece.area():.4f} um2")
+    report(rule, f"{cut} outside {' or '.join(holders)}", outside, digits=4)
     print(f"{name}_cuts = {len(layers[cut])}")
     print(f"{name}_outside = {len(outside)}")
     return len(outside)
