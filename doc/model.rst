@@ -179,7 +179,7 @@ time (``cpu_s``, ngspice only). It writes every term against offset from 10 kHz 
 Results
 -------
 
-The CI run printed, with all three blocks drawn (the core and the restorer as Magic extracts
+The CI run of revision 7e0b61f printed, with all three blocks drawn (the core and the restorer as Magic extracts
 them, the source with its fingers merged):
 
 .. list-table::
@@ -199,11 +199,11 @@ them, the source with its fingers merged):
      - 64.110
      - 64.010
    * - frequency of the model, (1) (MHz)
-     - 64.196
+     - 64.189
      - 63.976
-     - 64.553
+     - 64.552
    * - error (%)
-     - 0.33
+     - 0.32
      - 0.21
      - 0.85
    * - ring current (uA)
@@ -215,7 +215,7 @@ them, the source with its fingers merged):
      - 0.6051
      - 0.4813
    * - node charge per cycle, (2) (pC)
-     - 0.6233
+     - 0.6234
      - 0.6268
      - 0.6062
    * - k_cross, (3) (%)
@@ -251,12 +251,12 @@ them, the source with its fingers merged):
      - -117.97
      - -116.95
    * - restorer, (7) (dBc/Hz)
-     - -146.09
-     - -147.91
+     - -146.08
+     - -147.93
      - -143.21
    * - source thermal and flicker, (8) (dBc/Hz)
      - -120.50, -131.50
-     - -120.83, -131.42
+     - -120.82, -131.42
      - -120.22, -131.76
    * - source in all (dBc/Hz)
      - -120.17
@@ -267,7 +267,7 @@ them, the source with its fingers merged):
      - 195
      - 143
    * - phase noise at 1 MHz, estimate (dBc/Hz)
-     - -115.64
+     - -115.65
      - -116.03
      - -115.17
    * - transients run
@@ -275,20 +275,20 @@ them, the source with its fingers merged):
      - 4
      - 5
    * - CPU time of the ngspice runs (s)
-     - 91
-     - 97
-     - 101
+     - 117
+     - 125
+     - 131
 
 The source's degeneration brought its current noise to the architecture's budget (4e-23 A2/Hz) at
 every corner and its term from about -117.3 to about -120.2 dBc/Hz, so the stages now set the
 estimate at 1 MHz.
 
 ``make phase-noise`` runs the same model on the netlist that ``quietring/assemble.py`` writes (the
-extracted core from ``signoff extract``, with the source and the restorer as schematics; its record
-predates the source's degeneration) and plots every term against offset from 10 kHz to 10 MHz
+core and the restorer from ``signoff extract``, the source extracted with its fingers merged) and
+plots every term against offset from 10 kHz to 10 MHz
 (``doc/phase_noise.png``, ``doc/phase_noise.csv``). ``make model-codes`` runs it at codes 0 and 7
 and 0.6 V at tt in place of the search, where the off bank units weigh most and least
-(``doc/model_codes.rst``): 0.19% at code 0 (87.0 MHz) and 0.55% at code 7 (49.0 MHz).
+(``doc/model_codes.rst``): 0.17% at code 0 (87.0 MHz) and 0.56% at code 7 (49.0 MHz).
 
 Faults
 ------

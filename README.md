@@ -63,7 +63,7 @@ between them (`layout/vco.py`). Its abstract, `build/layout/jqr_vco.lef`, is wri
 | `make attempts` | reruns the recorded sizing attempts at the coarse span from `tb/attempts/` on the schematic core at ff_hot and ss_cold (`doc/attempts/`) |
 | `make sizing CORNER=tt` | reruns the gm/ID, delay and check decks of `tb/sizing/` at a corner (tt, ss_cold, ff_hot, ss_hot, ff_low_hot) |
 
-On a fresh clone of revision 87e4a68, whose simulations are those of this revision, `make run`
+On a fresh clone of revision 87e4a68 `make run`
 took 5 min 51 s on this machine with nothing else running, and printed the clock testbench's
 figures after about 2 minutes.
 
@@ -73,16 +73,15 @@ and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs what it can and cal
 `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failure stands in `signoff/pending`, which `make test` prints before the runs.
 
-The whole `.ci/run` of revision 8058e67 on a clean clone with an empty HOME, with nothing else
-running, ended green and took 33 min 8 s on this machine's 8 cores (214 min 51 s of CPU, user plus
-system, from `time`), over the 30-minute aim. The run ended SIGNOFF PASS for
+The whole `.ci/run` of revision 7e0b61f on a clean clone with an empty HOME, with nothing else
+running, ended green and took 24 min 40 s on this machine's 8 cores (153 min 29 s of CPU, user plus
+system, from `time`), inside the 30-minute aim. The run ended SIGNOFF PASS for
 `signoff/jinquietring.toml`, `signoff/isrc.toml`, `signoff/restorer.toml` and `signoff/vco.toml`
 and SIGNOFF OPEN for `signoff/core.toml` on the coarse span alone.
 
 ## Results
 
-Figures from the CI run of revision a2458fb, whose rows gave the same worst figures and ranges as
-those of revision aa3cbbd in every configuration that both ran (`.ci/run` on a clean clone with an empty HOME, which
+Figures from the CI run of revision 7e0b61f (`.ci/run` on a clean clone with an empty HOME, which
 ran `signoff run` on every configuration in `signoff/` through `make test`). The views:
 
 | view | what was simulated |
@@ -100,13 +99,13 @@ project" and jqr_core and jqr_restorer "extracted by Magic".
 
 | figure | limit | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|---|
-| output swing at code 4, 0.6 V (% of VDD) | at least 90 | 100.64 | 101.67 | 100.35 | drawn |
+| output swing at code 4, 0.6 V (% of VDD) | at least 90 | 100.68 | 101.73 | 100.26 | drawn |
 | 64 MHz inside the chosen code's live window (MHz) | at least 0 | 6.75 | 4.57 | 4.56 | drawn |
-| fine-tuning gain at 64 MHz (MHz/V) | 10 to 40 | 31.6 | 32.2 | 30.6 | drawn |
-| frequency pushing at 64 MHz (%/V) | at most 10 | 1.64 | 1.64 | 1.71 | drawn |
+| fine-tuning gain at 64 MHz (MHz/V) | 10 to 40 | 31.7 | 32.2 | 30.6 | drawn |
+| frequency pushing at 64 MHz (%/V) | at most 10 | 1.65 | 1.64 | 1.72 | drawn |
 | start-up from EN, worst of four enable edges (us) | at most 2 | 0.177 | 0.242 | 0.140 | drawn |
-| frequency error 2 us after an enable edge, worst of four (%) | at most 1 | 0.157 | 0.343 | 0.479 | drawn |
-| output duty at 64 MHz (%) | 45 to 55 | 50.91 | 51.53 | 50.63 | drawn |
+| frequency error 2 us after an enable edge, worst of four (%) | at most 1 | 0.157 | 0.344 | 0.480 | drawn |
+| output duty at 64 MHz (%) | 45 to 55 | 50.91 | 51.52 | 50.63 | drawn |
 | supply power (mW) | at most 0.7, at tt | 0.273 | 0.232 (printed) | 0.376 (printed) | drawn |
 | restorer loop phase margin (deg) | at least 60 | 70.3 | 67.5 | 71.7 | drawn |
 | restorer loop unity-gain frequency (MHz) | at most 12.8 | 5.27 | 3.70 | 8.07 | drawn |
@@ -118,9 +117,9 @@ project" and jqr_core and jqr_restorer "extracted by Magic".
 | source output compliance above 0.65 V (mV) | printed | 188.5 | 82.9 | 279.4 | source alone |
 | OUT duty at code 4, 0.6 V, whole IP flat (%) | 45 to 55 | 51.00 | 51.45 | 50.69 | whole IP flat |
 | restorer duty from a 0.48 V, 64 MHz drive (%) | 48 to 52 | 49.96 | 49.79 | 49.99 | restorer alone |
-| phase noise at 1 MHz, estimate (dBc/Hz) | at most -105 | -115.64 | -116.03 | -115.17 | model |
-| phase noise at 1 MHz, typical (stretch, dBc/Hz) | at most -112 | -115.64 | | | model |
-| model frequency against the drawn transistors (%) | within 3 | 0.33 | 0.21 | 0.85 | model |
+| phase noise at 1 MHz, estimate (dBc/Hz) | at most -105 | -115.65 | -116.03 | -115.17 | model |
+| phase noise at 1 MHz, typical (stretch, dBc/Hz) | at most -112 | -115.65 | | | model |
+| model frequency against the drawn transistors (%) | within 3 | 0.32 | 0.21 | 0.85 | model |
 | source term of the phase-noise estimate at 1 MHz (dBc/Hz) | at most -117.7 | -120.17 | -120.46 | -119.93 | model |
 
 The coarse span misses 1.8 at tt and ff_hot; the attempts to meet it, and the trade against the
@@ -189,7 +188,7 @@ phase-noise`, model on the drawn blocks, assembled by `quietring/assemble.py`). 
 thermal term falls about 38 dB a decade from 10 to 100 kHz, where the reference branch's noise
 reaches the mirror through the gate filter, and about 20 dB a decade above 1 MHz, where the
 mirror's own noise is left. At 1 MHz the stages' term (-117.54 dBc/Hz at tt) is about 3 dB above
-the source's (-120.17 dBc/Hz), and the estimate is -115.64, -116.03 and -115.17 dBc/Hz at tt,
+the source's (-120.17 dBc/Hz), and the estimate is -115.65, -116.03 and -115.17 dBc/Hz at tt,
 ss_cold and ff_hot, the figures of the CI's model runs. The tuning curves of
 every code at the three corners are in `doc/tuning_curves.png` (`make tuning-curves`, extracted
 core inside the schematic source and restorer, not rerun on the drawn blocks).
